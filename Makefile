@@ -1,0 +1,56 @@
+# Echtap build, simulation and sign-off
+
+PDK_ROOT ?= /opt/pdk
+override PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+# the measurement scripts and the model run in a venv of their own, also under signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := attenuator gm_array expgen buffer detector integrator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlist venv sim test pytest signoff iip3 clean
+
+all: netlist venv
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest
+	touch $@
+
+netlist: $(NETLISTS)
+
+# Many xschem runs starting together can cut a netlist short, so undo stays in memory
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+sim: netlist venv
+	signoff sim signoff/echtap.toml agc --corner tt
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist venv
+	@for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: netlist pytest signoff
+
+iip3: netlist venv
+	signoff sim signoff/echtap.toml iip3
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurement code and behavioural model for the Echtap VGA and AGC loop."""

@@ -1,0 +1,200 @@
+"""Figures from simulated waveforms and sweeps."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+R_PORT = 100.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check(*arrays):
+    lengths = {len(array) for array in arrays}
+    if len(lengths) != 1 or lengths.pop() < 2:
+        raise MeasureError("arrays must be equal in length, with two points or more")
+    for array in arrays:
+        if not np.all(np.isfinite(array)):
+            raise MeasureError("non-finite sample")
+
+
+def dbm(v_rms, resistance=R_PORT):
+    """Power of a differential rms voltage into the port resistance, in dBm."""
+    return 10 * np.log10(np.maximum(np.asarray(v_rms) ** 2 / resistance, 1e-30) / 1e-3)
+
+
+def level_dbm(time, voltage, carrier_hz, points_per_period=32):
+    """Output level in dBm over a sliding window of one carrier period.
+
+    The transient's uneven steps are resampled onto a uniform grid first, so the window holds
+    exactly one period and the carrier's ripple cancels.
+    """
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    _check(time, voltage)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    period = 1.0 / carrier_hz
+    if time[-1] - time[0] < 2 * period:
+        raise MeasureError("waveform shorter than two carrier periods")
+    step = period / points_per_period
+    grid = np.arange(time[0], time[-1], step)
+    sampled = np.interp(grid, time, voltage)
+    squares = np.convolve(sampled ** 2, np.ones(points_per_period) / points_per_period, mode="valid")
+    centres = grid[: len(squares)] + period / 2
+    return centres, dbm(np.sqrt(squares))
+
+
+def settling(time, level_db, t_step, tolerance_db=1.0, final_window=100e-9):
+    """Settling time after t_step and overshoot past the final level, both from a level in dB.
+
+    The final level is the mean over the last final_window. The settling time ends at the last
+    sample outside the tolerance band. The overshoot is how far the level swings past the final
+    value, on the far side from where it started, after first reaching it.
+    """
+    time, level_db = np.asarray(time, float), np.asarray(level_db, float)
+    _check(time, level_db)
+    if not time[0] <= t_step < time[-1] - final_window:
+        raise MeasureError("step time outside the record, or no room for the final window")
+    after = time >= t_step
+    t, level = time[after], level_db[after]
+    final = float(np.mean(level[t >= t[-1] - final_window]))
+    outside = np.abs(level - final) > tolerance_db
+    settle = float(t[np.nonzero(outside)[0][-1]] - t_step) if outside.any() else 0.0
+    if settle >= t[-1] - final_window - t_step:
+        raise MeasureError("level still outside the band in the final window")
+    start = level[0]
+    sign = 1.0 if start > final else -1.0
+    crossed = np.nonzero(sign * (level - final) <= 0)[0]
+    overshoot = float(max(0.0, np.max(sign * (final - level[crossed[0]:])))) if crossed.size else 0.0
+    return settle, overshoot, final
+
+
+def overshoot_share(time, level_db, t_step, final_window=100e-9):
+    """Overshoot of a level step as a share of its final change, in percent."""
+    time, level_db = np.asarray(time, float), np.asarray(level_db, float)
+    _check(time, level_db)
+    before = level_db[(time < t_step) & (time >= t_step - final_window)]
+    if before.size == 0:
+        raise MeasureError("no record before the step")
+    _, overshoot, final = settling(time, level_db, t_step, tolerance_db=float("inf"), final_window=final_window)
+    change = abs(final - float(np.mean(before)))
+    if change < 1e-3:
+        raise MeasureError("the level did not move")
+    return 100.0 * overshoot / change
+
+
+def law_error(vctrl, gain_db, span_db=18.0):
+    """Largest deviation of gain in dB from a straight line in vctrl over the central span_db."""
+    vctrl, gain_db = np.asarray(vctrl, float), np.asarray(gain_db, float)
+    _check(vctrl, gain_db)
+    top, bottom = float(np.max(gain_db)), float(np.min(gain_db))
+    if top - bottom < span_db:
+        raise MeasureError(f"gain range {top - bottom:.2f} dB is under the {span_db} dB span")
+    centre = (top + bottom) / 2
+    inside = np.abs(gain_db - centre) <= span_db / 2
+    if inside.sum() < 3:
+        raise MeasureError("fewer than three points in the central span")
+    slope, offset = np.polyfit(vctrl[inside], gain_db[inside], 1)
+    return float(np.max(np.abs(gain_db[inside] - (slope * vctrl[inside] + offset)))), float(slope)
+
+
+def crossings(x, y, level=0.0, rising=False):
+    """x where y crosses level, interpolated linearly, in order; with rising, only upward crossings."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    _check(x, y)
+    d = y - level
+    found = []
+    for i in np.nonzero(np.sign(d[:-1]) * np.sign(d[1:]) <= 0)[0]:
+        if d[i] == d[i + 1] or rising and d[i + 1] < d[i]:
+            continue
+        found.append(float(x[i] - d[i] * (x[i + 1] - x[i]) / (d[i + 1] - d[i])))
+    return sorted(set(found))
+
+
+def handovers(vctrl, tails, floor=0.01):
+    """vctrl at which tail k+1 overtakes tail k as vctrl rises, for each neighbouring pair.
+
+    Crossings where both tails are under `floor` of the largest summed current are leakage, not
+    hand-overs, and are passed over.
+    """
+    tails = [np.asarray(tail, float) for tail in tails]
+    total = float(np.max(np.sum(tails, axis=0)))
+    points = []
+    for k in range(len(tails) - 1):
+        pair = tails[k] + tails[k + 1]
+        found = [x for x in crossings(vctrl, tails[k + 1] - tails[k], rising=True) if np.interp(x, vctrl, pair) > 2 * floor * total]
+        if len(found) != 1:
+            raise MeasureError(f"tails {k + 1} and {k + 2} cross {len(found)} times")
+        points.append(found[0])
+    return points
+
+
+def end_margin(points, low=0.2, high=1.2):
+    """Smaller of the first hand-over's distance above low and the last's below high, in volts."""
+    if len(points) < 2:
+        raise MeasureError("need two hand-overs or more")
+    return min(points[0] - low, high - points[-1])
+
+
+def settle_to_band(time, value, t_start, share=0.05, final_window=None):
+    """Time after t_start until value stays within share of its final value."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    _check(time, value)
+    window = final_window if final_window is not None else 0.1 * (time[-1] - t_start)
+    tail = value[time >= time[-1] - window]
+    final = float(np.mean(tail))
+    if final == 0:
+        raise MeasureError("final value is zero")
+    after = time >= t_start
+    outside = np.abs(value[after] - final) > share * abs(final)
+    if not outside.any():
+        return 0.0
+    last = float(time[after][np.nonzero(outside)[0][-1]])
+    if last >= time[-1] - window:
+        raise MeasureError("still outside the band in the final window")
+    return last - t_start
+
+
+def noise_figure(input_noise_density, source_resistance, temp_c):
+    """Noise figure in dB from the input-referred noise density (V/sqrt(Hz)) of a source at temp_c."""
+    if input_noise_density <= 0 or source_resistance <= 0:
+        raise MeasureError("noise density and resistance must be positive")
+    kelvin = temp_c + 273.15
+    source = 4 * BOLTZMANN * kelvin * source_resistance
+    added = input_noise_density ** 2 - source
+    return 10 * math.log10(1 + added / (4 * BOLTZMANN * T0 * source_resistance))
+
+
+def tone_amplitudes(time, voltage, frequencies, record):
+    """Amplitudes of the given tones over the last `record` seconds, by a rectangular DFT.
+
+    The record must hold a whole number of periods of every tone.
+    """
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    _check(time, voltage)
+    if time[-1] - time[0] < record:
+        raise MeasureError("waveform shorter than the record")
+    points = 4096
+    while points / record < 4 * max(frequencies):
+        points *= 2
+    grid = time[-1] - record + np.arange(points) * record / points
+    sampled = np.interp(grid, time, voltage)
+    amplitudes = []
+    for frequency in frequencies:
+        cycles = frequency * record
+        if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+            raise MeasureError(f"{frequency:g} Hz is not whole in the record")
+        phase = np.exp(-2j * np.pi * frequency * (grid - grid[0]))
+        amplitudes.append(2 * abs(np.mean(sampled * phase)))
+    return amplitudes
+
+
+def iip3_dbm(pin_dbm, fundamental, third):
+    """Input intercept from one tone's input power and the output fundamental and IM3 amplitudes."""
+    if fundamental <= 0 or third <= 0:
+        raise MeasureError("amplitudes must be positive")
+    return pin_dbm + 20 * math.log10(fundamental / third) / 2

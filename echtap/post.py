@@ -1,0 +1,142 @@
+"""Post scripts of the benches: read what a deck wrote in $SIGNOFF_DIR and print its figures.
+
+Run as `python3 -m echtap.post BENCH`.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist
+from .table import read_table
+
+GAIN_FREQUENCIES = (0.8e9, 1.9e9, 2.7e9)
+
+
+def at_frequency(columns, frequency, *names):
+    rows = np.isclose(columns["frequency"], frequency, rtol=1e-6)
+    if not rows.any():
+        raise measure.MeasureError(f"no rows at {frequency:g} Hz")
+    return [columns[name][rows] for name in names]
+
+
+def gain(folder):
+    columns = read_table(folder / "gain.txt", ("frequency", "s21_db", "vctrl_v"))
+    errors = []
+    for frequency in GAIN_FREQUENCIES:
+        vctrl, s21 = at_frequency(columns, frequency, "vctrl_v", "s21_db")
+        order = np.argsort(vctrl)
+        error, slope = measure.law_error(vctrl[order], s21[order])
+        errors.append(error)
+        if frequency == GAIN_FREQUENCIES[-1]:
+            top, bottom, law_slope = float(np.max(s21)), float(np.min(s21)), slope
+    return {"max_db": top, "min_db": bottom, "law_error_db": max(errors), "slope_db_per_v": law_slope}
+
+
+def s11(folder):
+    columns = read_table(folder / "s11.txt", ("frequency", "s11_db"))
+    return {"max_db": float(np.max(columns["s11_db"]))}
+
+
+def marked(columns):
+    """Time at which the deck's marker column first rises through one half."""
+    found = measure.crossings(columns["time"], columns["mark"], 0.5)
+    if not found:
+        raise measure.MeasureError("the marker never rises")
+    return found[0]
+
+
+def noise(folder):
+    columns = read_table(folder / "noise.txt", ("frequency", "inoise_spectrum"))
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_TEMP is not set, so the source temperature is unknown")
+    density = float(columns["inoise_spectrum"][0])
+    return {"nf_db": measure.noise_figure(density, measure.R_PORT, float(os.environ["SIGNOFF_TEMP"]))}
+
+
+def level(folder, name, carrier_hz):
+    columns = read_table(folder / name, ("time", "vout", "mark"))
+    time, level_db = measure.level_dbm(columns["time"], columns["vout"], carrier_hz)
+    return time, level_db, marked(columns)
+
+
+def settle(folder):
+    time, level_db, step = level(folder, "settle.txt", 0.9e9)
+    settle_s, overshoot, final = measure.settling(time, level_db, step)
+    return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final}
+
+
+def agc(folder):
+    time, level_db, _ = level(folder, "agc.txt", 1.9e9)
+    end = time[-1]
+    final = float(np.mean(level_db[time >= end - 100e-9]))
+    return {"level_error_db": abs(final - (-10.0)), "level_dbm": final}
+
+
+def stability(folder):
+    time, level_db, step = level(folder, "stability.txt", 1.9e9)
+    return {"overshoot_pct": measure.overshoot_share(time, level_db, step)}
+
+
+def taps(folder):
+    columns = read_table(folder / "taps.txt", ("v-sweep", "tail1", "tail2", "tail3", "tail4", "tail5"))
+    tails = [columns[f"tail{k}"] for k in range(1, 6)]
+    points = measure.handovers(columns["v-sweep"], tails)
+    figures = {f"handover{k + 1}_v": value for k, value in enumerate(points)}
+    figures["end_margin_mv"] = 1e3 * measure.end_margin(points)
+    return figures
+
+
+def startup(folder):
+    columns = read_table(folder / "startup.txt", ("time", "drop", "mark"))
+    return {"time_us": 1e6 * measure.settle_to_band(columns["time"], columns["drop"], marked(columns), 0.05, 0.2e-6)}
+
+
+def vce(folder):
+    """Highest collector-emitter voltage of every npn13G2 in the bench, over the whole record."""
+    data = netlist.read_raw(folder / "vce.raw")
+    found = netlist.devices([folder / "run.sp", Path("benches/fixture.inc"), Path("spice/echtap.spice"),
+                             folder / "cells.spice"], "npn13g2")
+    if not found:
+        raise measure.MeasureError("no npn13G2 in the netlist")
+    worst, where = -np.inf, ""
+    for name, nets in found:
+        collector, emitter = (np.zeros(1) if net == "0" else np.asarray(data[net]) for net in nets[0:3:2])
+        value = float(np.max(collector - emitter))
+        if value > worst:
+            worst, where = value, name
+    print(f"vce: highest at {where}", file=sys.stderr)
+    return {"max_v": worst}
+
+
+def iip3(folder):
+    columns = read_table(folder / "iip3.txt", ("time", "vout", "pin_dbm"))
+    f1, f2, record = 2.70e9, 2.71e9, 100e-9
+    pin_dbm = float(columns["pin_dbm"][0])
+    fundamental, third = measure.tone_amplitudes(columns["time"], columns["vout"], (f1, 2 * f1 - f2), record)
+    return {"min_gain_dbm": measure.iip3_dbm(pin_dbm, fundamental, third)}
+
+
+BENCHES = {"gain": gain, "s11": s11, "noise": noise, "settle": settle, "agc": agc, "stability": stability, "taps": taps,
+           "startup": startup, "vce": vce, "iip3": iip3}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m echtap.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except (ValueError, OSError, KeyError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,117 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 0 0 0 {name=p1 lab=t1p}
+C {iopin.sym} 0 40 0 0 {name=p2 lab=t1n}
+C {iopin.sym} 0 80 0 0 {name=p3 lab=t2p}
+C {iopin.sym} 0 120 0 0 {name=p4 lab=t2n}
+C {iopin.sym} 0 160 0 0 {name=p5 lab=t3p}
+C {iopin.sym} 0 200 0 0 {name=p6 lab=t3n}
+C {iopin.sym} 0 240 0 0 {name=p7 lab=t4p}
+C {iopin.sym} 0 280 0 0 {name=p8 lab=t4n}
+C {iopin.sym} 0 320 0 0 {name=p9 lab=t5p}
+C {iopin.sym} 0 360 0 0 {name=p10 lab=t5n}
+C {iopin.sym} 0 400 0 0 {name=p11 lab=tail1}
+C {iopin.sym} 0 440 0 0 {name=p12 lab=tail2}
+C {iopin.sym} 0 480 0 0 {name=p13 lab=tail3}
+C {iopin.sym} 0 520 0 0 {name=p14 lab=tail4}
+C {iopin.sym} 0 560 0 0 {name=p15 lab=tail5}
+C {iopin.sym} 0 600 0 0 {name=p16 lab=outp}
+C {iopin.sym} 0 640 0 0 {name=p17 lab=outn}
+C {iopin.sym} 0 680 0 0 {name=p18 lab=vcm}
+C {iopin.sym} 0 720 0 0 {name=p19 lab=ibias}
+C {iopin.sym} 0 760 0 0 {name=p20 lab=vdd}
+C {iopin.sym} 0 800 0 0 {name=p21 lab=vss}
+T {pairs, crossed so outp follows inp} 200 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 220 270 0 0 {name=l1 lab=outn}
+C {lab_pin.sym} 180 300 0 0 {name=l2 lab=t1p}
+C {lab_pin.sym} 220 330 0 0 {name=l3 lab=tail1}
+C {lab_pin.sym} 220 300 0 0 {name=l4 lab=vss}
+T {Nx=8: RE 3.6 ohm, 41 mS at 1.25 mA} 240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=Q1N model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 420 270 0 0 {name=l5 lab=outp}
+C {lab_pin.sym} 380 300 0 0 {name=l6 lab=t1n}
+C {lab_pin.sym} 420 330 0 0 {name=l7 lab=tail1}
+C {lab_pin.sym} 420 300 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 700 300 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 720 270 0 0 {name=l9 lab=outn}
+C {lab_pin.sym} 680 300 0 0 {name=l10 lab=t2p}
+C {lab_pin.sym} 720 330 0 0 {name=l11 lab=tail2}
+C {lab_pin.sym} 720 300 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 300 0 0 {name=Q2N model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 920 270 0 0 {name=l13 lab=outp}
+C {lab_pin.sym} 880 300 0 0 {name=l14 lab=t2n}
+C {lab_pin.sym} 920 330 0 0 {name=l15 lab=tail2}
+C {lab_pin.sym} 920 300 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 300 0 0 {name=Q3P model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1220 270 0 0 {name=l17 lab=outn}
+C {lab_pin.sym} 1180 300 0 0 {name=l18 lab=t3p}
+C {lab_pin.sym} 1220 330 0 0 {name=l19 lab=tail3}
+C {lab_pin.sym} 1220 300 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=Q3N model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1420 270 0 0 {name=l21 lab=outp}
+C {lab_pin.sym} 1380 300 0 0 {name=l22 lab=t3n}
+C {lab_pin.sym} 1420 330 0 0 {name=l23 lab=tail3}
+C {lab_pin.sym} 1420 300 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1700 300 0 0 {name=Q4P model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1720 270 0 0 {name=l25 lab=outn}
+C {lab_pin.sym} 1680 300 0 0 {name=l26 lab=t4p}
+C {lab_pin.sym} 1720 330 0 0 {name=l27 lab=tail4}
+C {lab_pin.sym} 1720 300 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1900 300 0 0 {name=Q4N model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1920 270 0 0 {name=l29 lab=outp}
+C {lab_pin.sym} 1880 300 0 0 {name=l30 lab=t4n}
+C {lab_pin.sym} 1920 330 0 0 {name=l31 lab=tail4}
+C {lab_pin.sym} 1920 300 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2200 300 0 0 {name=Q5P model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 2220 270 0 0 {name=l33 lab=outn}
+C {lab_pin.sym} 2180 300 0 0 {name=l34 lab=t5p}
+C {lab_pin.sym} 2220 330 0 0 {name=l35 lab=tail5}
+C {lab_pin.sym} 2220 300 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2400 300 0 0 {name=Q5N model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 2420 270 0 0 {name=l37 lab=outp}
+C {lab_pin.sym} 2380 300 0 0 {name=l38 lab=t5n}
+C {lab_pin.sym} 2420 330 0 0 {name=l39 lab=tail5}
+C {lab_pin.sym} 2420 300 0 0 {name=l40 lab=vss}
+T {shared load} 200 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=RLP w=6e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 670 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 200 730 0 0 {name=l42 lab=outp}
+T {RL 211 ohm, w=6u for 1.25 mA} 220 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 700 0 0 {name=RLN w=6e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 670 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 700 730 0 0 {name=l44 lab=outn}
+C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=COP model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 400 670 0 0 {name=l45 lab=outp}
+C {lab_pin.sym} 400 730 0 0 {name=l46 lab=vss}
+T {load wire} 420 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 700 0 0 {name=CON model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 900 670 0 0 {name=l47 lab=outn}
+C {lab_pin.sym} 900 730 0 0 {name=l48 lab=vss}
+T {common-mode reference} 200 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MVD w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1070 0 0 {name=l49 lab=ibias}
+C {lab_pin.sym} 180 1100 0 0 {name=l50 lab=ibias}
+C {lab_pin.sym} 220 1130 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 220 1100 0 0 {name=l52 lab=vss}
+T {10 uA PTAT in} 240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1100 0 0 {name=MVS w=10u l=1u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 1070 0 0 {name=l53 lab=vcm}
+C {lab_pin.sym} 680 1100 0 0 {name=l54 lab=ibias}
+C {lab_pin.sym} 720 1130 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 720 1100 0 0 {name=l56 lab=vss}
+T {m=40: 0.41 mA, so the driver's coupling caps charge in 0.2 us} 740 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RVCM w=6e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1070 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1200 1130 0 0 {name=l58 lab=vcm}
+T {1.1 kohm: 0.46 V below vdd at 27 C} 1220 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CVCM model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 1070 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1700 1130 0 0 {name=l60 lab=vcm}
+T {5 pF to vdd: vcm quiet at RF} 1720 1040 0 0 0.2 0.2 {}

@@ -1,0 +1,61 @@
+# Echtap
+
+Echtap is a dB-linear variable-gain amplifier for 0.8 to 2.7 GHz with its own automatic gain
+control loop, on IHP SG13G2. It sits between the RF front end and the RF-sampling converter of a
+wideband direct-sampling receiver, gives more than 20 dB of continuous gain range, and levels
+its output to a setpoint with a fast loop for acquisition and a slow one for tracking.
+
+```
+ inp/inn -> [attenuator] =t1..t5=> [gm_array + load] -> [buffer] -> outp/outn -> 100 ohm
+                                        ^ tail1..tail5                |
+ iref -> [expgen: references, PTAT core, interpolator, tail mirrors]  v
+                ^ vctrl <- [integrator: Miller, fast/slow] <- [detector: signal and setpoint cells] <- vset
+```
+
+The input is an R-2R ladder in rppd that is also the 100 ohm termination. Five npn13G2
+differential pairs take the ladder's taps, 6 dB apart, and share one resistive load. The
+exponential tail-current generator hands the tail current from pair to pair as vctrl rises, so
+gain in dB falls linearly with vctrl. Emitter followers drive the converter. A squaring detector
+compares the output with the setpoint, and a Miller integrator turns the difference into vctrl.
+
+RESULTS
+
+## Pins
+
+| pin | use |
+|---|---|
+| inp, inn | RF input, 100 ohm differential, AC-coupled by the driver |
+| outp, outn | RF output into 100 ohm differential with 0.5 pF per side |
+| iref | 20 uA reference current sunk by the IP |
+| vset | setpoint: the output rms differential voltage equals vset (100 mV gives -10 dBm) |
+| vctrl | gain control, 0.2 V for maximum and 1.2 V for minimum gain; driven by the loop when agc_en is high |
+| agc_en, fast | 1.8 V CMOS: loop closed or manual gain, fast or slow loop |
+| vdd, vss | 1.71 to 1.89 V supply and ground |
+
+## Running it
+
+Two commands do everything on a fresh machine of this kind, including the Python venv:
+
+| command | what it does |
+|---|---|
+| `make sim` | netlists the leaf cells and runs the main job: the whole chain levelling a -12 dBm tone at 1.9 GHz to the -10 dBm setpoint, at the typical corner, printing its figures |
+| `make test` | runs the measurement scripts' tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+The project needs these tools, which come with the machine: ngspice, xschem, the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off command. `signoff run`
+simulates every bench at every corner and judges each row of the specification; its last line
+is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, with its reason. `make iip3` runs the stretch two-tone
+bench on its own.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | the six leaf cells |
+| `spice/echtap.spice` | the top level, which only instantiates the leaves |
+| `benches/` | one ngspice deck for each row of the specification, and block benches under `blocks/` |
+| `echtap/` | measurement scripts that turn a deck's waveforms into figures |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review and notes on design failures |
+| `tests/` | tests of the measurement scripts, and planted faults |
