@@ -12,8 +12,9 @@ rload outp outn 100
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* mode pins, 1.8 V CMOS through 1 kohm with 1 ns edges
-vagc agc_drive 0 pwl(0 0 {agc_on_s} 0 {agc_on_s + 1n} {agc_v})
+* mode pins, 1.8 V CMOS through 1 kohm with 1 ns edges: agc_en steps from agc_from_v to agc_v at
+* agc_on_s, fast falls at slow_from_s
+vagc agc_drive 0 pwl(0 {agc_from_v} {agc_on_s} {agc_from_v} {agc_on_s + 1n} {agc_v})
 ragc agc_drive agc_en 1k
 vfast fast_drive 0 pwl(0 {fast_v} {slow_from_s} {fast_v} {slow_from_s + 1n} 0)
 rfast fast_drive fast 1k

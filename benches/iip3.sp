@@ -1,7 +1,7 @@
 Echtap two-tone intercept at minimum gain near 2.7 GHz
 .include spice/echtap.spice
 .include benches/fixture.inc
-.param vset_v=0.1 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
+.param vset_v=0.1 agc_from_v=0 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
 .param f1=2.70e9 f2=2.71e9 tone_dbm=-15
 .param emf={2*sqrt(2*100*1e-3*10**(tone_dbm/10))}
 

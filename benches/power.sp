@@ -1,7 +1,7 @@
 Echtap supply power at maximum gain
 .include spice/echtap.spice
 .include benches/fixture.inc
-.param vset_v=0.1 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
+.param vset_v=0.1 agc_from_v=0 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
 
 vsupply vdd 0 {vdd}
 vvctrl vctrl_drive 0 dc 0.2

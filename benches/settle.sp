@@ -1,7 +1,7 @@
 Echtap fast-mode acquisition, 900 MHz tone from -20 to -4 dBm
 .include spice/echtap.spice
 .include benches/fixture.inc
-.param vset_v=0.1 agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
+.param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
 * source EMF in volts peak, differential, for a given available power into 100 ohm
 .param f0=0.9e9 t_step=0.8u
 .param emf_low={2*sqrt(2*100*1e-3*10**(-20/10))}
@@ -15,13 +15,14 @@ vsp2 srcp sp1 sin(0 {(emf_high-emf_low)/2} {f0} {t_step})
 vsn1 sn1 0 sin(0 {-emf_low/2} {f0})
 vsn2 srcn sn1 sin(0 {-(emf_high-emf_low)/2} {f0} {t_step})
 vmark mark 0 pwl(0 0 {t_step} 0 {t_step+1p} 1)
+vcarrier carrier 0 dc {f0}
 
-.save v(outp) v(outn) v(mark) v(vctrl)
+.save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
 tran 50p 2u 0 50p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt vout mark
+wrdata settle.txt vout mark v(carrier) v(vctrl)
 .endc
 .end

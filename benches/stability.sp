@@ -1,7 +1,7 @@
 Echtap fast-mode loop stability, +2 dB input step at the setpoint
 .include spice/echtap.spice
 .include benches/fixture.inc
-.param vset_v=0.1 agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
+.param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
 .param f0=0.9e9 t_step=0.8u
 .param emf_low={2*sqrt(2*100*1e-3*10**(-12/10))}
 .param emf_high={2*sqrt(2*100*1e-3*10**(-10/10))}
@@ -13,13 +13,14 @@ vsp2 srcp sp1 sin(0 {(emf_high-emf_low)/2} {f0} {t_step})
 vsn1 sn1 0 sin(0 {-emf_low/2} {f0})
 vsn2 srcn sn1 sin(0 {-(emf_high-emf_low)/2} {f0} {t_step})
 vmark mark 0 pwl(0 0 {t_step} 0 {t_step+1p} 1)
+vcarrier carrier 0 dc {f0}
 
-.save v(outp) v(outn) v(mark) v(vctrl)
+.save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
 tran 50p 1.8u 0 50p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata stability.txt vout mark
+wrdata stability.txt vout mark v(carrier)
 .endc
 .end

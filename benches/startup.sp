@@ -1,7 +1,7 @@
 Echtap start-up from a 1 us supply ramp
 .include spice/echtap.spice
 .include benches/fixture.inc
-.param vset_v=0.1 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
+.param vset_v=0.1 agc_from_v=0 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vmark mark 0 pwl(0 0 1u 0 {1u+1p} 1)

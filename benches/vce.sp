@@ -1,7 +1,7 @@
 Echtap collector-emitter voltages, operating point and a -4 dBm burst at the +10 dB point
 .include spice/echtap.spice
 .include benches/fixture.inc
-.param vset_v=0.1 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
+.param vset_v=0.1 agc_from_v=0 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
 .param f0=0.9e9
 .param emf={2*sqrt(2*100*1e-3*10**(-4/10))}
 

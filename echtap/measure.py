@@ -49,11 +49,12 @@ def level_dbm(time, voltage, carrier_hz, points_per_period=32):
 
 
 def settling(time, level_db, t_step, tolerance_db=1.0, final_window=100e-9):
-    """Settling time after t_step and overshoot past the final level, both from a level in dB.
+    """Settling time after t_step, overshoot past the final level, and the final level, in dB.
 
     The final level is the mean over the last final_window. The settling time ends at the last
-    sample outside the tolerance band. The overshoot is how far the level swings past the final
-    value, on the far side from where it started, after first reaching it.
+    sample outside the tolerance band. The level's largest excursion after the step sets the side
+    it settles from, and the overshoot is how far it then swings past the final value on the
+    other side.
     """
     time, level_db = np.asarray(time, float), np.asarray(level_db, float)
     _check(time, level_db)
@@ -62,29 +63,26 @@ def settling(time, level_db, t_step, tolerance_db=1.0, final_window=100e-9):
     after = time >= t_step
     t, level = time[after], level_db[after]
     final = float(np.mean(level[t >= t[-1] - final_window]))
-    outside = np.abs(level - final) > tolerance_db
+    deviation = level - final
+    outside = np.abs(deviation) > tolerance_db
     settle = float(t[np.nonzero(outside)[0][-1]] - t_step) if outside.any() else 0.0
     if settle >= t[-1] - final_window - t_step:
         raise MeasureError("level still outside the band in the final window")
-    start = level[0]
-    sign = 1.0 if start > final else -1.0
-    crossed = np.nonzero(sign * (level - final) <= 0)[0]
-    overshoot = float(max(0.0, np.max(sign * (final - level[crossed[0]:])))) if crossed.size else 0.0
+    peak = int(np.argmax(np.abs(deviation)))
+    side = 1.0 if deviation[peak] > 0 else -1.0
+    back = np.nonzero(side * deviation[peak:] <= 0)[0]
+    overshoot = float(max(0.0, np.max(-side * deviation[peak + back[0]:]))) if back.size else 0.0
     return settle, overshoot, final
 
 
 def overshoot_share(time, level_db, t_step, final_window=100e-9):
-    """Overshoot of a level step as a share of its final change, in percent."""
+    """Overshoot after a step as a share of the level's largest excursion from its final value, in percent."""
     time, level_db = np.asarray(time, float), np.asarray(level_db, float)
-    _check(time, level_db)
-    before = level_db[(time < t_step) & (time >= t_step - final_window)]
-    if before.size == 0:
-        raise MeasureError("no record before the step")
     _, overshoot, final = settling(time, level_db, t_step, tolerance_db=float("inf"), final_window=final_window)
-    change = abs(final - float(np.mean(before)))
-    if change < 1e-3:
+    excursion = float(np.max(np.abs(level_db[time >= t_step] - final)))
+    if excursion < 1e-3:
         raise MeasureError("the level did not move")
-    return 100.0 * overshoot / change
+    return 100.0 * overshoot / excursion
 
 
 def law_error(vctrl, gain_db, span_db=18.0):

@@ -13,6 +13,7 @@ from . import measure, netlist
 from .table import read_table
 
 GAIN_FREQUENCIES = (0.8e9, 1.9e9, 2.7e9)
+SETPOINT_DBM = -10.0
 
 
 def at_frequency(columns, frequency, *names):
@@ -56,27 +57,52 @@ def noise(folder):
     return {"nf_db": measure.noise_figure(density, measure.R_PORT, float(os.environ["SIGNOFF_TEMP"]))}
 
 
-def level(folder, name, carrier_hz):
-    columns = read_table(folder / name, ("time", "vout", "mark"))
-    time, level_db = measure.level_dbm(columns["time"], columns["vout"], carrier_hz)
+def level(folder, name):
+    """Output level over one carrier period, the carrier being the deck's own column."""
+    columns = read_table(folder / name, ("time", "vout", "mark", "v(carrier)"))
+    carrier = columns["v(carrier)"]
+    if not np.all(carrier == carrier[0]) or carrier[0] <= 0:
+        raise measure.MeasureError("the carrier column is not one positive frequency")
+    time, level_db = measure.level_dbm(columns["time"], columns["vout"], float(carrier[0]))
     return time, level_db, marked(columns)
 
 
+def levelled(final, limit_db=1.0):
+    """A loop that never reaches the setpoint has no settling time, however still its output is."""
+    if abs(final - SETPOINT_DBM) > limit_db:
+        raise measure.MeasureError(f"the loop did not level: the output ends at {final:.2f} dBm")
+
+
 def settle(folder):
-    time, level_db, step = level(folder, "settle.txt", 0.9e9)
+    time, level_db, step = level(folder, "settle.txt")
     settle_s, overshoot, final = measure.settling(time, level_db, step)
+    levelled(final)
     return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final}
 
 
+def settled_level(time, level_db, window):
+    final = float(np.mean(level_db[time >= time[-1] - window]))
+    return {"level_error_db": abs(final - SETPOINT_DBM), "level_dbm": final}
+
+
 def agc(folder):
-    time, level_db, _ = level(folder, "agc.txt", 1.9e9)
-    end = time[-1]
-    final = float(np.mean(level_db[time >= end - 100e-9]))
-    return {"level_error_db": abs(final - (-10.0)), "level_dbm": final}
+    time, level_db, _ = level(folder, "agc.txt")
+    return settled_level(time, level_db, 100e-9)
+
+
+def agc_slow(folder):
+    """Level error in slow mode; the drift after fast goes low must have died out by the end."""
+    time, level_db, switched = level(folder, "agc_slow.txt")
+    figures = settled_level(time, level_db, 200e-9)
+    last = level_db[time >= time[-1] - 1e-6]
+    figures["drift_db_per_us"] = float(np.polyfit(time[time >= time[-1] - 1e-6] * 1e6, last, 1)[0])
+    figures["switch_step_db"] = float(np.max(np.abs(level_db[time >= switched] - level_db[time < switched][-1])))
+    return figures
 
 
 def stability(folder):
-    time, level_db, step = level(folder, "stability.txt", 1.9e9)
+    time, level_db, step = level(folder, "stability.txt")
+    levelled(float(np.mean(level_db[time >= time[-1] - 100e-9])))
     return {"overshoot_pct": measure.overshoot_share(time, level_db, step)}
 
 
@@ -119,7 +145,7 @@ def iip3(folder):
     return {"min_gain_dbm": measure.iip3_dbm(pin_dbm, fundamental, third)}
 
 
-BENCHES = {"gain": gain, "s11": s11, "noise": noise, "settle": settle, "agc": agc, "stability": stability, "taps": taps,
+BENCHES = {"gain": gain, "s11": s11, "noise": noise, "settle": settle, "agc": agc, "agc_slow": agc_slow, "stability": stability, "taps": taps,
            "startup": startup, "vce": vce, "iip3": iip3}
 
 

@@ -84,6 +84,25 @@ def test_overshoot_share_of_a_ringing_step():
     assert 5 < share < 50
 
 
+def test_overshoot_share_of_a_levelling_loop_in_both_directions():
+    time = np.linspace(0, 1.8e-6, 18001)
+    t = np.clip(time - 0.8e-6, 0, None)
+    ring = np.exp(-t / 0.1e-6) * np.cos(2 * np.pi * t / 0.6e-6)
+    for jump in (2.0, -2.0):
+        # the input steps, the output jumps by `jump` and the loop brings it back to the setpoint
+        level = np.where(time < 0.8e-6, -10.0, -10.0 + jump * ring)
+        share = measure.overshoot_share(time, level, 0.8e-6)
+        expected = 100 * np.max(-np.sign(jump) * jump * ring) / abs(jump)
+        assert share == pytest.approx(expected, rel=0.02)
+        assert 5 < share < 10
+
+
+def test_overshoot_share_refuses_a_level_that_never_moves():
+    time = np.linspace(0, 1.8e-6, 1801)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_share(time, np.full_like(time, -10.0), 0.8e-6)
+
+
 def test_law_error_of_a_line_with_known_ripple():
     vctrl = np.linspace(0.2, 1.2, 51)
     line = 14.0 - 34.0 * (vctrl - 0.2)

@@ -71,3 +71,40 @@ def test_post_prints_gain_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["max_db"]) == pytest.approx(14 - 2.7, abs=1e-3)
     assert float(printed["min_db"]) == pytest.approx(14 - 30 - 2.7, abs=1e-3)
     assert float(printed["law_error_db"]) < 1e-3
+
+
+def write_levelled_record(folder, name, final_dbm, carrier=0.9e9, step=0.8e-6):
+    """A carrier whose level sits at -10 dBm, jumps to +6 dBm at the step and decays in dB to final_dbm."""
+    time = np.arange(0, 2e-6, 1 / carrier / 24)
+    after = np.clip(time - step, 0, None)
+    level_dbm = np.where(time < step, -10.0, final_dbm + (6.0 - final_dbm) * np.exp(-after / 0.1e-6))
+    peak = np.sqrt(2 * 100 * 1e-3 * 10 ** (level_dbm / 10))
+    vout = peak * np.sin(2 * np.pi * carrier * time)
+    mark = (time >= step).astype(float)
+    rows = [" time vout mark v(carrier) v(vctrl)"]
+    rows += [f" {t:.12e} {v:.9e} {m:.1f} {carrier:.6e} 0.5" for t, v, m in zip(time, vout, mark)]
+    (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def test_post_settle_of_a_known_record(tmp_path, monkeypatch, capsys):
+    write_levelled_record(tmp_path, "settle.txt", -10.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["settle"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["time_us"]) == pytest.approx(0.1 * np.log(16.0), abs=0.01)
+    assert float(printed["final_dbm"]) == pytest.approx(-10.0, abs=0.05)
+
+
+def test_post_settle_fails_when_the_loop_never_levels(tmp_path, monkeypatch):
+    write_levelled_record(tmp_path, "settle.txt", -6.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["settle"]) == 1
+
+
+def test_post_level_refuses_a_record_with_two_carriers(tmp_path, monkeypatch):
+    write_levelled_record(tmp_path, "settle.txt", -10.0)
+    text = (tmp_path / "settle.txt").read_text().splitlines()
+    text[-1] = text[-1].replace("9.000000e+08", "1.900000e+09")
+    (tmp_path / "settle.txt").write_text("\n".join(text) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["settle"]) == 1

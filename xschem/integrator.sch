@@ -38,61 +38,141 @@ C {lab_pin.sym} 820 30 0 0 {name=l15 lab=tfast}
 C {lab_pin.sym} 820 0 0 0 {name=l16 lab=vss}
 T {fast switch} 840 -60 0 0 0.2 0.2 {}
 T {input pair, undegenerated: gm and slew both follow the tail} 200 180 0 0 0.2 0.2 {}
+T {twelve units a side: the kit spreads Is by 10 % per instance} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=QP0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 270 0 0 {name=l17 lab=x}
-C {lab_pin.sym} 180 300 0 0 {name=l18 lab=detp}
-C {lab_pin.sym} 220 330 0 0 {name=l19 lab=tail}
-C {lab_pin.sym} 220 300 0 0 {name=l20 lab=vss}
-T {four units a side for offset} 240 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 270 0 0 {name=l1001 lab=x}
+C {lab_pin.sym} 180 300 0 0 {name=l1002 lab=detp}
+C {lab_pin.sym} 220 330 0 0 {name=l1003 lab=tail}
+C {lab_pin.sym} 220 300 0 0 {name=l1004 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 270 0 0 {name=l21 lab=x}
-C {lab_pin.sym} 380 300 0 0 {name=l22 lab=detp}
-C {lab_pin.sym} 420 330 0 0 {name=l23 lab=tail}
-C {lab_pin.sym} 420 300 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 420 270 0 0 {name=l1005 lab=x}
+C {lab_pin.sym} 380 300 0 0 {name=l1006 lab=detp}
+C {lab_pin.sym} 420 330 0 0 {name=l1007 lab=tail}
+C {lab_pin.sym} 420 300 0 0 {name=l1008 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 300 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 270 0 0 {name=l25 lab=x}
-C {lab_pin.sym} 580 300 0 0 {name=l26 lab=detp}
-C {lab_pin.sym} 620 330 0 0 {name=l27 lab=tail}
-C {lab_pin.sym} 620 300 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 620 270 0 0 {name=l1009 lab=x}
+C {lab_pin.sym} 580 300 0 0 {name=l1010 lab=detp}
+C {lab_pin.sym} 620 330 0 0 {name=l1011 lab=tail}
+C {lab_pin.sym} 620 300 0 0 {name=l1012 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 300 0 0 {name=QP3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 270 0 0 {name=l29 lab=x}
-C {lab_pin.sym} 780 300 0 0 {name=l30 lab=detp}
-C {lab_pin.sym} 820 330 0 0 {name=l31 lab=tail}
-C {lab_pin.sym} 820 300 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 300 0 0 {name=QN0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 270 0 0 {name=l33 lab=mir}
-C {lab_pin.sym} 980 300 0 0 {name=l34 lab=detn}
-C {lab_pin.sym} 1020 330 0 0 {name=l35 lab=tail}
-C {lab_pin.sym} 1020 300 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 300 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 270 0 0 {name=l37 lab=mir}
-C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=detn}
-C {lab_pin.sym} 1220 330 0 0 {name=l39 lab=tail}
-C {lab_pin.sym} 1220 300 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 270 0 0 {name=l41 lab=mir}
-C {lab_pin.sym} 1380 300 0 0 {name=l42 lab=detn}
-C {lab_pin.sym} 1420 330 0 0 {name=l43 lab=tail}
-C {lab_pin.sym} 1420 300 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1600 300 0 0 {name=QN3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 270 0 0 {name=l45 lab=mir}
-C {lab_pin.sym} 1580 300 0 0 {name=l46 lab=detn}
-C {lab_pin.sym} 1620 330 0 0 {name=l47 lab=tail}
-C {lab_pin.sym} 1620 300 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 820 270 0 0 {name=l1013 lab=x}
+C {lab_pin.sym} 780 300 0 0 {name=l1014 lab=detp}
+C {lab_pin.sym} 820 330 0 0 {name=l1015 lab=tail}
+C {lab_pin.sym} 820 300 0 0 {name=l1016 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 300 0 0 {name=QP4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 270 0 0 {name=l1017 lab=x}
+C {lab_pin.sym} 980 300 0 0 {name=l1018 lab=detp}
+C {lab_pin.sym} 1020 330 0 0 {name=l1019 lab=tail}
+C {lab_pin.sym} 1020 300 0 0 {name=l1020 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 300 0 0 {name=QP5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 270 0 0 {name=l1021 lab=x}
+C {lab_pin.sym} 1180 300 0 0 {name=l1022 lab=detp}
+C {lab_pin.sym} 1220 330 0 0 {name=l1023 lab=tail}
+C {lab_pin.sym} 1220 300 0 0 {name=l1024 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=QP6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 270 0 0 {name=l1025 lab=x}
+C {lab_pin.sym} 1380 300 0 0 {name=l1026 lab=detp}
+C {lab_pin.sym} 1420 330 0 0 {name=l1027 lab=tail}
+C {lab_pin.sym} 1420 300 0 0 {name=l1028 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 300 0 0 {name=QP7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 270 0 0 {name=l1029 lab=x}
+C {lab_pin.sym} 1580 300 0 0 {name=l1030 lab=detp}
+C {lab_pin.sym} 1620 330 0 0 {name=l1031 lab=tail}
+C {lab_pin.sym} 1620 300 0 0 {name=l1032 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 300 0 0 {name=QP8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 270 0 0 {name=l1033 lab=x}
+C {lab_pin.sym} 1780 300 0 0 {name=l1034 lab=detp}
+C {lab_pin.sym} 1820 330 0 0 {name=l1035 lab=tail}
+C {lab_pin.sym} 1820 300 0 0 {name=l1036 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 300 0 0 {name=QP9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 270 0 0 {name=l1037 lab=x}
+C {lab_pin.sym} 1980 300 0 0 {name=l1038 lab=detp}
+C {lab_pin.sym} 2020 330 0 0 {name=l1039 lab=tail}
+C {lab_pin.sym} 2020 300 0 0 {name=l1040 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2200 300 0 0 {name=QP10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2220 270 0 0 {name=l1041 lab=x}
+C {lab_pin.sym} 2180 300 0 0 {name=l1042 lab=detp}
+C {lab_pin.sym} 2220 330 0 0 {name=l1043 lab=tail}
+C {lab_pin.sym} 2220 300 0 0 {name=l1044 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2400 300 0 0 {name=QP11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 270 0 0 {name=l1045 lab=x}
+C {lab_pin.sym} 2380 300 0 0 {name=l1046 lab=detp}
+C {lab_pin.sym} 2420 330 0 0 {name=l1047 lab=tail}
+C {lab_pin.sym} 2420 300 0 0 {name=l1048 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 420 0 0 {name=QN0 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 390 0 0 {name=l1049 lab=mir}
+C {lab_pin.sym} 180 420 0 0 {name=l1050 lab=detn}
+C {lab_pin.sym} 220 450 0 0 {name=l1051 lab=tail}
+C {lab_pin.sym} 220 420 0 0 {name=l1052 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 420 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 390 0 0 {name=l1053 lab=mir}
+C {lab_pin.sym} 380 420 0 0 {name=l1054 lab=detn}
+C {lab_pin.sym} 420 450 0 0 {name=l1055 lab=tail}
+C {lab_pin.sym} 420 420 0 0 {name=l1056 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 420 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 390 0 0 {name=l1057 lab=mir}
+C {lab_pin.sym} 580 420 0 0 {name=l1058 lab=detn}
+C {lab_pin.sym} 620 450 0 0 {name=l1059 lab=tail}
+C {lab_pin.sym} 620 420 0 0 {name=l1060 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 420 0 0 {name=QN3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 390 0 0 {name=l1061 lab=mir}
+C {lab_pin.sym} 780 420 0 0 {name=l1062 lab=detn}
+C {lab_pin.sym} 820 450 0 0 {name=l1063 lab=tail}
+C {lab_pin.sym} 820 420 0 0 {name=l1064 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 420 0 0 {name=QN4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 390 0 0 {name=l1065 lab=mir}
+C {lab_pin.sym} 980 420 0 0 {name=l1066 lab=detn}
+C {lab_pin.sym} 1020 450 0 0 {name=l1067 lab=tail}
+C {lab_pin.sym} 1020 420 0 0 {name=l1068 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 420 0 0 {name=QN5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 390 0 0 {name=l1069 lab=mir}
+C {lab_pin.sym} 1180 420 0 0 {name=l1070 lab=detn}
+C {lab_pin.sym} 1220 450 0 0 {name=l1071 lab=tail}
+C {lab_pin.sym} 1220 420 0 0 {name=l1072 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1400 420 0 0 {name=QN6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 390 0 0 {name=l1073 lab=mir}
+C {lab_pin.sym} 1380 420 0 0 {name=l1074 lab=detn}
+C {lab_pin.sym} 1420 450 0 0 {name=l1075 lab=tail}
+C {lab_pin.sym} 1420 420 0 0 {name=l1076 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 420 0 0 {name=QN7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 390 0 0 {name=l1077 lab=mir}
+C {lab_pin.sym} 1580 420 0 0 {name=l1078 lab=detn}
+C {lab_pin.sym} 1620 450 0 0 {name=l1079 lab=tail}
+C {lab_pin.sym} 1620 420 0 0 {name=l1080 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 420 0 0 {name=QN8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 390 0 0 {name=l1081 lab=mir}
+C {lab_pin.sym} 1780 420 0 0 {name=l1082 lab=detn}
+C {lab_pin.sym} 1820 450 0 0 {name=l1083 lab=tail}
+C {lab_pin.sym} 1820 420 0 0 {name=l1084 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 420 0 0 {name=QN9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 390 0 0 {name=l1085 lab=mir}
+C {lab_pin.sym} 1980 420 0 0 {name=l1086 lab=detn}
+C {lab_pin.sym} 2020 450 0 0 {name=l1087 lab=tail}
+C {lab_pin.sym} 2020 420 0 0 {name=l1088 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2200 420 0 0 {name=QN10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2220 390 0 0 {name=l1089 lab=mir}
+C {lab_pin.sym} 2180 420 0 0 {name=l1090 lab=detn}
+C {lab_pin.sym} 2220 450 0 0 {name=l1091 lab=tail}
+C {lab_pin.sym} 2220 420 0 0 {name=l1092 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2400 420 0 0 {name=QN11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 390 0 0 {name=l1093 lab=mir}
+C {lab_pin.sym} 2380 420 0 0 {name=l1094 lab=detn}
+C {lab_pin.sym} 2420 450 0 0 {name=l1095 lab=tail}
+C {lab_pin.sym} 2420 420 0 0 {name=l1096 lab=vss}
 T {mirror load} 200 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MLD model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MLD model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=1 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 630 0 0 {name=l49 lab=mir}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=mir}
 C {lab_pin.sym} 220 570 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 220 600 0 0 {name=l52 lab=vdd}
-T {W/L 10: x sits one low Vsg below vdd} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MLX model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {W/L 10: x sits one low Vsg below vdd, 160 um2 for matching} 240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MLX model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=1 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 630 0 0 {name=l53 lab=x}
 C {lab_pin.sym} 380 600 0 0 {name=l54 lab=mir}
 C {lab_pin.sym} 420 570 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l56 lab=vdd}
 T {output stage: sources and sinks 40 uA} 200 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=1 m=4 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 930 0 0 {name=l57 lab=vctrl}
 C {lab_pin.sym} 180 900 0 0 {name=l58 lab=x}
 C {lab_pin.sym} 220 870 0 0 {name=l59 lab=vdd}

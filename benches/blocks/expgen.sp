@@ -26,6 +26,7 @@ xdut vctrl iref tail1 tail2 tail3 tail4 tail5 ib_buf ib_det ib_int ib_vcm vdd 0 
 
 .control
 save vctrl i(vctrl) i(vdd) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5) i(vbuf) i(vdet) i(vint) i(vvcm)
+save xdut.ve xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.n5 xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5
 
 * operating point at mid-range
 op
@@ -76,6 +77,24 @@ echo "end_margin_mv = $&end_margin_mv"
 echo "tail_sum_ma = $&tail_sum_ma"
 echo "ivctrl_min_ua = $&ivctrl_min_ua"
 echo "ivctrl_max_ua = $&ivctrl_max_ua"
+
+* interpolator junctions over the sweep
+let vbc1 = vecmax(v(xdut.n1) - v(xdut.c1))
+let vbc2 = vecmax(v(xdut.n2) - v(xdut.c2))
+let vbc3 = vecmax(v(xdut.n3) - v(xdut.c3))
+let vbc4 = vecmax(v(xdut.n4) - v(xdut.c4))
+let vbc5 = vecmax(v(xdut.n5) - v(xdut.c5))
+let interp_vbc_max_v = max(max(max(vbc1, vbc2), max(vbc3, vbc4)), vbc5)
+let vce1 = vecmax(v(xdut.c1) - v(xdut.ve))
+let vce2 = vecmax(v(xdut.c2) - v(xdut.ve))
+let vce3 = vecmax(v(xdut.c3) - v(xdut.ve))
+let vce4 = vecmax(v(xdut.c4) - v(xdut.ve))
+let vce5 = vecmax(v(xdut.c5) - v(xdut.ve))
+let interp_vce_max_v = max(max(max(vce1, vce2), max(vce3, vce4)), vce5)
+let ve_min_v = vecmin(v(xdut.ve))
+echo "interp_vbc_max_v = $&interp_vbc_max_v"
+echo "interp_vce_max_v = $&interp_vce_max_v"
+echo "ve_min_v = $&ve_min_v"
 
 * gain law of an ideal 6 dB-per-tap array
 let gain = db(t1 + t2/2 + t3/4 + t4/8 + t5/16)

@@ -1,0 +1,24 @@
+Echtap tracking in slow mode after fast acquisition, -12 dBm at 900 MHz, setpoint -10 dBm
+.include spice/echtap.spice
+.include benches/fixture.inc
+* agc_en follows the supply ramp; fast falls at 1 us, once the fast loop has levelled
+.param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=0.1u fast_v={vdd} slow_from_s=1u
+.param f0=0.9e9
+.param emf={2*sqrt(2*100*1e-3*10**(-12/10))}
+
+vsupply vdd 0 pwl(0 0 0.1u {vdd})
+
+vsp srcp 0 sin(0 {emf/2} {f0})
+vsn srcn 0 sin(0 {-emf/2} {f0})
+vmark mark 0 pwl(0 0 1u 0 {1u+1p} 1)
+vcarrier carrier 0 dc {f0}
+
+.save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
+.control
+tran 50p 7u 0 50p uic
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata agc_slow.txt vout mark v(carrier)
+.endc
+.end
