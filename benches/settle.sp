@@ -3,7 +3,9 @@ Echtap fast-mode acquisition, 900 MHz tone from -20 to -4 dBm
 .include benches/fixture.inc
 .param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
 * source EMF in volts peak, differential, for a given available power into 100 ohm
-.param f0=0.9e9 t_step=0.8u
+* The operating point has no carrier, so the integrator starts on its rail. The step waits
+* 1.5 us, which lets the loop level the first tone at every corner.
+.param f0=0.9e9 t_step=1.5u
 .param emf_low={2*sqrt(2*100*1e-3*10**(-20/10))}
 .param emf_high={2*sqrt(2*100*1e-3*10**(-4/10))}
 
@@ -19,7 +21,7 @@ vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
-tran 50p 2u 0 50p
+tran 50p 2.7u 0 50p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

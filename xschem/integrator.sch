@@ -172,7 +172,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l54 lab=mir}
 C {lab_pin.sym} 420 570 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l56 lab=vdd}
 T {output stage: sources and sinks 40 uA} 200 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=1 m=4 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 930 0 0 {name=l57 lab=vctrl}
 C {lab_pin.sym} 180 900 0 0 {name=l58 lab=x}
 C {lab_pin.sym} 220 870 0 0 {name=l59 lab=vdd}
