@@ -13,7 +13,7 @@ CELLS := attenuator gm_array expgen buffer detector integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist venv sim test pytest signoff iip3 clean
+.PHONY: all netlist venv sim test pytest signoff iip3 results clean
 
 all: netlist venv
 
@@ -51,6 +51,10 @@ test: netlist pytest signoff
 
 iip3: netlist venv
 	signoff sim signoff/echtap.toml iip3
+
+# README results table from the last signoff run
+results: venv
+	$(PYTHON) -m echtap.results build/signoff/echtap/spec/values.csv signoff/echtap.limits.toml signoff/echtap.toml README.md
 
 clean:
 	rm -rf build

@@ -22,12 +22,24 @@ vrange mid fb dc 0
 
 xint detp detn vctrl fast agc_en ib vdd 0 integrator
 
+* Start the operating point near the balanced loop. From zero, Newton steps through states with
+* the pair saturated, and the npn self-heating node returns NaN at some corners.
+.nodeset v(vctrl)=0.6 v(fb)=0.6 v(mid)=0.6 v(detn)={vin} v(xint.x)={vdd-0.9} v(xint.mir)={vdd-0.8}
++ v(xint.tail)=0.35 v(xint.dlow)={vdd-0.05} v(xint.z)=0.6 v(xint.clamp)=0 v(xint.ksrc)=0 v(xint.tfast)=0.01
+
 * reference for the Miller capacitance at this corner
 vcref cref 0 dc 0 ac 1
 xcref cref 0 cap_cmim w=81.6u l=81.6u
 
 .control
-save v(vctrl) v(fb) i(vcref)
+save v(vctrl) v(fb) i(vcref) v(vdd) @n.xint.xmc.nsg13_hv_nmos[ids]
+
+* clamp current out of x at the operating point
+op
+let leak = 1e9 * @n.xint.xmc.nsg13_hv_nmos[ids]
+echo "clamp_leak_na = $&leak"
+let vsupply = v(vdd)
+set vsupply = "$&vsupply"
 
 * loop gain, broken at vctrl
 ac dec 40 1k 1g
@@ -69,13 +81,32 @@ echo "slew_fast_down_ua = $&fast_down"
 echo "slew_slow_up_ua = $&slow_up"
 echo "slew_slow_down_ua = $&slow_down"
 
-* output range in unity feedback, swept out from 0.5 V to targets of 0.15 and 1.3 V
-dc vrange 0 0.4 0.05
-meas dc vlow find v(vctrl) at=0.35
+* windup at the floor, fast then slow, output range, then windup at the top
+* Windup holds detn about 50 mV from detp with vctrl at a rail, and the release sets a target inside the range.
+* The level shift lifts detn with vctrl, so the floor cases come before the top ones to keep the pair out of saturation.
+alter vfast pwl = [ 0 $vsupply 4.5u $vsupply 4.502u 0 8u 0 8.002u $vsupply 20u $vsupply ]
+alter vsh pwl = [ 0 0.69 0.1u 0.69 0.101u 1.04 1u 1.04 1.001u 1.19 3u 1.19 3.001u 1.04 4u 1.04 4.001u 1.19 6u 1.19 6.001u 1.04 8u 1.04 8.001u -0.11 9u -0.11 9.001u -0.6 11u -0.6 11.001u -0.3 20u -0.3 ]
+tran 1n 12u 0 2n
+meas tran vlow find v(vctrl) at=0.99u
+meas tran vhigh find v(vctrl) at=8.99u
 echo "vctrl_low_v = $&vlow"
-dc vrange 0 -0.85 -0.05
-meas dc vhigh find v(vctrl) at=-0.8
 echo "vctrl_high_v = $&vhigh"
+
+meas tran vfloor find v(vctrl) at=2.999u
+meas tran vfloor_slow find v(vctrl) at=5.999u
+meas tran vceiling find v(vctrl) at=10.999u
+let vrise = vfloor + 0.05
+let vrise_slow = vfloor_slow + 0.05
+let vfall = vceiling - 0.05
+meas tran trise when v(vctrl)=vrise rise=1 from=3u
+meas tran trise_slow when v(vctrl)=vrise_slow rise=1 from=6u
+meas tran tfall when v(vctrl)=vfall fall=1 from=11u
+let recovery = 1e9 * (trise - 3.001u)
+let recovery_slow = 1e9 * (trise_slow - 6.001u)
+let recovery_top = 1e9 * (tfall - 11.001u)
+echo "windup_recovery_ns = $&recovery"
+echo "windup_recovery_slow_ns = $&recovery_slow"
+echo "windup_recovery_top_ns = $&recovery_top"
 .endc
 
 .end

@@ -70,7 +70,7 @@ not yet built is marked open and stands in ``signoff/pending``.
      - blocks slow mode
      - Miller integrator whose output stage sources and sinks at least 30 uA; only the input
        tail switches.
-     - ``integrator`` bench with vctrl's load. The slow-mode closed-loop run is open.
+     - ``integrator`` bench with vctrl's load, and the slow-mode closed-loop ``agc_slow`` bench.
    * - R9
      - Followers at 2.0 mA into 50 ohm and 0.5 pF at 2.7 GHz cut off below 0.2 V peak and
        compress by 0.4 dB at the setpoint.
@@ -104,11 +104,12 @@ A second reading of the plan raised two loop cases, which are kept here with the
        levels many parts more than 1 dB off while nominal runs pass.
      - blocks function over mismatch
      - Offset budget for the detector and integrator referred to output level, and a level
-       error run with mismatch samples at each corner.
-     - open
+       error run with mismatch samples at each corner. The squaring cells now use repeated
+       instances and a larger signal, and the integrator pair twelve units a side.
+     - ``balance`` bench (row level_mismatch, 30 mismatch samples at each corner).
    * - C2
      - No closed-loop bench runs in slow mode, where an error current of 0.2 uA at the first
        stage's output moves the level by 2 dB or more.
      - blocks slow-mode tracking
      - The AGC run continues in slow mode after fast acquisition, with the same 1 dB limit.
-     - open
+     - ``agc_slow`` bench (row function_slow, at every corner).

@@ -189,7 +189,7 @@ C {lab_pin.sym} 620 870 0 0 {name=l65 lab=ksrc}
 C {lab_pin.sym} 580 900 0 0 {name=l66 lab=agc_en}
 C {lab_pin.sym} 620 930 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 620 900 0 0 {name=l68 lab=vss}
-T {agc_en low: sink off} 640 840 0 0 0.2 0.2 {}
+T {agc_en low: sink and clamp threshold off} 640 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=MXE model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 930 0 0 {name=l69 lab=x}
 C {lab_pin.sym} 780 900 0 0 {name=l70 lab=agc_en}
@@ -221,3 +221,49 @@ C {lab_pin.sym} 800 1530 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 1470 0 0 {name=l85 lab=z}
 C {lab_pin.sym} 1000 1530 0 0 {name=l86 lab=vss}
+T {windup clamp: only the current that MR cannot supply to MTH reaches MCD, so the clamp is idle while MO conducts} 200 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1770 0 0 {name=l2001 lab=vdd}
+C {lab_pin.sym} 180 1800 0 0 {name=l2002 lab=x}
+C {lab_pin.sym} 220 1830 0 0 {name=l2003 lab=dlow}
+C {lab_pin.sym} 220 1800 0 0 {name=l2004 lab=vdd}
+T {one MO unit: dlow stays near vdd while MO carries over 16 uA} 240 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MTH model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=2 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1770 0 0 {name=l2011 lab=dlow}
+C {lab_pin.sym} 380 1800 0 0 {name=l2012 lab=ibias}
+C {lab_pin.sym} 420 1830 0 0 {name=l2013 lab=ksrc}
+C {lab_pin.sym} 420 1800 0 0 {name=l2014 lab=vss}
+T {4 uA threshold, off with the sink} 440 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1800 0 0 {name=MCD model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 1770 0 0 {name=l2021 lab=vdd}
+C {lab_pin.sym} 580 1800 0 0 {name=l2022 lab=dlow}
+C {lab_pin.sym} 620 1830 0 0 {name=l2023 lab=dlow}
+C {lab_pin.sym} 620 1800 0 0 {name=l2024 lab=vdd}
+T {takes what MR cannot supply} 640 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MCM model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 1770 0 0 {name=l2031 lab=vdd}
+C {lab_pin.sym} 780 1800 0 0 {name=l2032 lab=dlow}
+C {lab_pin.sym} 820 1830 0 0 {name=l2033 lab=clamp}
+C {lab_pin.sym} 820 1800 0 0 {name=l2034 lab=vdd}
+T {x2} 840 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1800 0 0 {name=MCN model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 1770 0 0 {name=l2041 lab=clamp}
+C {lab_pin.sym} 980 1800 0 0 {name=l2042 lab=clamp}
+C {lab_pin.sym} 1020 1830 0 0 {name=l2043 lab=vss}
+C {lab_pin.sym} 1020 1800 0 0 {name=l2044 lab=vss}
+T {clamp mirror input} 1040 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=10 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 1770 0 0 {name=l2051 lab=x}
+C {lab_pin.sym} 1180 1800 0 0 {name=l2052 lab=clamp}
+C {lab_pin.sym} 1220 1830 0 0 {name=l2053 lab=vss}
+C {lab_pin.sym} 1220 1800 0 0 {name=l2054 lab=vss}
+T {x10: sinks the fast tail with MO near 13 uA} 1240 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 0 {name=l87 lab=dlow}
+C {lab_pin.sym} 1200 1530 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1800 0 0 {name=MCK model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1770 0 0 {name=l2061 lab=clamp}
+C {lab_pin.sym} 1380 1800 0 0 {name=l2062 lab=ibias}
+C {lab_pin.sym} 1420 1830 0 0 {name=l2063 lab=vss}
+C {lab_pin.sym} 1420 1800 0 0 {name=l2064 lab=vss}
+T {0.13 uA: holds the clamp gate at vss while idle} 1440 1740 0 0 0.2 0.2 {}

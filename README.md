@@ -18,7 +18,15 @@ exponential tail-current generator hands the tail current from pair to pair as v
 gain in dB falls linearly with vctrl. Emitter followers drive the converter. A squaring detector
 compares the output with the setpoint, and a Miller integrator turns the difference into vctrl.
 
-RESULTS
+## Results
+
+Each row of the specification, with the figure at the typical corner and the worst over every
+corner, temperature and mismatch sample that its bench runs. The table is written by
+`python3 -m echtap.results` from the last `signoff run`, and only `signoff run` decides what is
+signed off. Rows still open are listed with their reasons in `signoff/pending`.
+
+<!-- results: begin -->
+<!-- results: end -->
 
 ## Pins
 
