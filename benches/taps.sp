@@ -3,7 +3,9 @@ Echtap tail currents against vctrl, generator loaded by the gm array
 
 vsupply vdd 0 {vdd}
 iiref vdd iref dc 20u
-vvctrl vctrl_drive 0 dc 0.2
+* vctrl ramps slowly enough to be a DC sweep; a true DC sweep stalls on the cold,
+* nearly idle npn13G2 at -40 C
+vvctrl vctrl_drive 0 pwl(0 0.1 100u 1.3)
 rvctrl vctrl_drive vctrl 100
 
 * signal path idle, input port terminated
@@ -37,7 +39,7 @@ vfast fast_drive 0 {vdd}
 rfast fast_drive fast 1k
 
 .control
-dc vvctrl 0.1 1.3 0.005
+tran 0.1u 100u 0 0.1u
 let tail1 = i(vt1)
 let tail2 = i(vt2)
 let tail3 = i(vt3)
@@ -45,6 +47,6 @@ let tail4 = i(vt4)
 let tail5 = i(vt5)
 set wr_singlescale
 set wr_vecnames
-wrdata taps.txt tail1 tail2 tail3 tail4 tail5
+wrdata taps.txt v(vctrl) tail1 tail2 tail3 tail4 tail5
 .endc
 .end

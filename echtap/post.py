@@ -107,9 +107,9 @@ def stability(folder):
 
 
 def taps(folder):
-    columns = read_table(folder / "taps.txt", ("v-sweep", "tail1", "tail2", "tail3", "tail4", "tail5"))
+    columns = read_table(folder / "taps.txt", ("v(vctrl)", "tail1", "tail2", "tail3", "tail4", "tail5"))
     tails = [columns[f"tail{k}"] for k in range(1, 6)]
-    points = measure.handovers(columns["v-sweep"], tails)
+    points = measure.handovers(columns["v(vctrl)"], tails)
     figures = {f"handover{k + 1}_v": value for k, value in enumerate(points)}
     figures["end_margin_mv"] = 1e3 * measure.end_margin(points)
     return figures

@@ -134,9 +134,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MNSU1 w=1u l=1u ng=1 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 380 900 0 0 {name=l73 lab=su}
 C {lab_pin.sym} 420 870 0 0 {name=l74 lab=pb}
-C {lab_pin.sym} 420 930 0 0 {name=l75 lab=qa}
+C {lab_pin.sym} 420 930 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=l76 lab=vss}
-T {kicks the core from zero} 440 850 0 0 0.2 0.2 {}
+T {pulls pb from vdd, on from su at one VT} 440 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=MNSU2 w=16u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=7.68p ad=7.68p ps=33.92u pd=33.92u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 900 0 0 {name=l77 lab=nptat}
@@ -159,13 +159,13 @@ C {lab_pin.sym} 420 1070 0 0 {name=l86 lab=nptat}
 C {lab_pin.sym} 420 1130 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 420 1100 0 0 {name=l88 lab=vss}
 T {wide: the emitter sink works from 0.1 V} 440 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=MNI0 w=81u l=2u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=38.88p ad=38.88p ps=169.68u pd=169.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=MNI0 w=400u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X as=192p ad=192p ps=838.4u pd=838.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1100 0 0 {name=l89 lab=nptat}
 C {lab_pin.sym} 620 1070 0 0 {name=l90 lab=ve}
 C {lab_pin.sym} 620 1130 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=l92 lab=vss}
-T {interpolator sum, sets 2.5 mA of tail} 640 1050 0 0 0.2 0.2 {}
+T {x5: 50 uA interpolator sum, sets 2.5 mA of tail} 640 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1100 0 0 {name=MPBUF w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 1100 0 0 {name=l93 lab=pb}
@@ -270,34 +270,34 @@ C {lab_pin.sym} 580 1900 0 0 {name=l149 lab=cm}
 C {lab_pin.sym} 620 1870 0 0 {name=l150 lab=yb}
 C {lab_pin.sym} 620 1930 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 620 1900 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1900 0 0 {name=MNXA w=20u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=9.6p ad=9.6p ps=41.92u pd=41.92u
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1900 0 0 {name=MNXA w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 1900 0 0 {name=l153 lab=ya}
 C {lab_pin.sym} 820 1870 0 0 {name=l154 lab=xa}
 C {lab_pin.sym} 820 1930 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 820 1900 0 0 {name=l156 lab=vss}
-T {shunt: 0 to 10 uA} 840 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1900 0 0 {name=MNXB w=20u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=9.6p ad=9.6p ps=41.92u pd=41.92u
+T {shunt: 0 to 10 uA, l=1u: small ya load} 840 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1900 0 0 {name=MNXB w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 1900 0 0 {name=l157 lab=yb}
 C {lab_pin.sym} 1020 1870 0 0 {name=l158 lab=xb}
 C {lab_pin.sym} 1020 1930 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1020 1900 0 0 {name=l160 lab=vss}
 T {shunt: 0 to 10 uA} 1040 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1900 0 0 {name=MNOA w=50u l=2u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=24p ad=24p ps=104.8u pd=104.8u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1900 0 0 {name=MNOA w=25u l=1u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X as=12p ad=12p ps=52.88u pd=52.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1180 1900 0 0 {name=l161 lab=ya}
 C {lab_pin.sym} 1220 1870 0 0 {name=l162 lab=n5}
 C {lab_pin.sym} 1220 1930 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 1220 1900 0 0 {name=l164 lab=vss}
-T {x2.5: right end sink} 1240 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1900 0 0 {name=MNOB w=50u l=2u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=24p ad=24p ps=104.8u pd=104.8u
+T {x2.5: right end sink, l=1u for speed} 1240 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1900 0 0 {name=MNOB w=25u l=1u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X as=12p ad=12p ps=52.88u pd=52.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1380 1900 0 0 {name=l165 lab=yb}
 C {lab_pin.sym} 1420 1870 0 0 {name=l166 lab=n1}
 C {lab_pin.sym} 1420 1930 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 1420 1900 0 0 {name=l168 lab=vss}
-T {x2.5: left end sink} 1440 1850 0 0 0.2 0.2 {}
+T {x2.5: left end sink, l=1u for speed} 1440 1850 0 0 0.2 0.2 {}
 T {chain: Is into every node, ends sink the total} 200 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2200 0 0 {name=MPS1 w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -309,10 +309,10 @@ T {Is = 5 uA} 240 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 2350 0 0 {name=CN1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 300 2320 0 0 {name=l173 lab=n1}
 C {lab_pin.sym} 300 2380 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 2350 0 0 {name=CE1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 2350 0 0 {name=CE1 model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 2320 0 0 {name=l175 lab=n1}
 C {lab_pin.sym} 400 2380 0 0 {name=l176 lab=vss}
-T {sets the chain level loop bandwidth} 420 2300 0 0 0.2 0.2 {}
+T {0.34 pF: the chain level loop bandwidth} 420 2300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 350 2450 0 0 {name=RS1 w=0.5e-6 l=32.5962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 350 2420 0 0 {name=l177 lab=n1}
 C {lab_pin.sym} 350 2480 0 0 {name=l178 lab=n2}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 1420 2200 0 0 {name=l206 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 1500 2350 0 0 {name=CN5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1500 2320 0 0 {name=l207 lab=n5}
 C {lab_pin.sym} 1500 2380 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 2350 0 0 {name=CE5 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2350 0 0 {name=CE5 model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2320 0 0 {name=l209 lab=n5}
 C {lab_pin.sym} 1600 2380 0 0 {name=l210 lab=vss}
 T {end currents, zero at -40 C and about Is/2 at 85 C: the end taps hold harder when hot} 1800 2050 0 0 0.2 0.2 {}
@@ -451,53 +451,53 @@ C {lab_pin.sym} 180 3500 0 0 {name=l258 lab=n1}
 C {lab_pin.sym} 220 3530 0 0 {name=l259 lab=ve}
 C {lab_pin.sym} 220 3500 0 0 {name=l260 lab=vss}
 T {Nx=4: lower VBE keeps bases near collectors} 240 3450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 3300 0 0 {name=MNC1 w=40u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3300 0 0 {name=MNC1 w=100u l=0.5u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 3300 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 220 3270 0 0 {name=l262 lab=d1}
 C {lab_pin.sym} 220 3330 0 0 {name=l263 lab=c1}
 C {lab_pin.sym} 220 3300 0 0 {name=l264 lab=vss}
-T {cascode: off collectors stay a VGS under vdd} 240 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 3100 0 0 {name=MPD1 w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
+T {cascode, wide: low VGS keeps Vbc under 0.3 V} 240 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 3100 0 0 {name=MPD1 w=250u l=0.5u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X as=120p ad=120p ps=524u pd=524u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 3100 0 0 {name=l265 lab=d1}
 C {lab_pin.sym} 220 3070 0 0 {name=l266 lab=vdd}
 C {lab_pin.sym} 220 3130 0 0 {name=l267 lab=d1}
 C {lab_pin.sym} 220 3100 0 0 {name=l268 lab=vdd}
-T {wide: low VSG leaves collector headroom} 240 3050 0 0 0.2 0.2 {}
+T {50 uA peak, wide: low VSG leaves collector headroom} 240 3050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 3700 0 0 {name=MPM1 w=500u l=0.5u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X as=240p ad=240p ps=1048u pd=1048u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 3700 0 0 {name=l269 lab=d1}
 C {lab_pin.sym} 320 3670 0 0 {name=l270 lab=vdd}
 C {lab_pin.sym} 320 3730 0 0 {name=l271 lab=m1}
 C {lab_pin.sym} 320 3700 0 0 {name=l272 lab=vdd}
-T {x5} 340 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 3900 0 0 {name=MND1 w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=9.6p ad=9.6p ps=41.92u pd=41.92u
+T {x2: 100 uA peak per tap} 340 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3900 0 0 {name=MND1 w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 3900 0 0 {name=l273 lab=m1}
 C {lab_pin.sym} 220 3870 0 0 {name=l274 lab=m1}
 C {lab_pin.sym} 220 3930 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 220 3900 0 0 {name=l276 lab=vss}
-T {50 uA diode, area for matching} 240 3850 0 0 0.2 0.2 {}
+T {100 uA diode, area for matching} 240 3850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 4100 0 0 {name=MNT1 w=1000u l=1u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X as=480p ad=480p ps=2096u pd=2096u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 4100 0 0 {name=l277 lab=m1}
 C {lab_pin.sym} 320 4070 0 0 {name=l278 lab=tail1}
 C {lab_pin.sym} 320 4130 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 320 4100 0 0 {name=l280 lab=vss}
-T {x50: Vdsat under 0.2 V at 2.5 mA} 340 4050 0 0 0.2 0.2 {}
+T {x25: Vdsat under 0.2 V at 2.5 mA} 340 4050 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 500 3500 0 0 {name=QI2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 520 3470 0 0 {name=l281 lab=c2}
 C {lab_pin.sym} 480 3500 0 0 {name=l282 lab=n2}
 C {lab_pin.sym} 520 3530 0 0 {name=l283 lab=ve}
 C {lab_pin.sym} 520 3500 0 0 {name=l284 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 3300 0 0 {name=MNC2 w=40u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3300 0 0 {name=MNC2 w=100u l=0.5u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 3300 0 0 {name=l285 lab=vdd}
 C {lab_pin.sym} 520 3270 0 0 {name=l286 lab=d2}
 C {lab_pin.sym} 520 3330 0 0 {name=l287 lab=c2}
 C {lab_pin.sym} 520 3300 0 0 {name=l288 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 3100 0 0 {name=MPD2 w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 3100 0 0 {name=MPD2 w=250u l=0.5u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X as=120p ad=120p ps=524u pd=524u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 3100 0 0 {name=l289 lab=d2}
 C {lab_pin.sym} 520 3070 0 0 {name=l290 lab=vdd}
@@ -509,7 +509,7 @@ C {lab_pin.sym} 580 3700 0 0 {name=l293 lab=d2}
 C {lab_pin.sym} 620 3670 0 0 {name=l294 lab=vdd}
 C {lab_pin.sym} 620 3730 0 0 {name=l295 lab=m2}
 C {lab_pin.sym} 620 3700 0 0 {name=l296 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 3900 0 0 {name=MND2 w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=9.6p ad=9.6p ps=41.92u pd=41.92u
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3900 0 0 {name=MND2 w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 3900 0 0 {name=l297 lab=m2}
 C {lab_pin.sym} 520 3870 0 0 {name=l298 lab=m2}
@@ -526,13 +526,13 @@ C {lab_pin.sym} 820 3470 0 0 {name=l305 lab=c3}
 C {lab_pin.sym} 780 3500 0 0 {name=l306 lab=n3}
 C {lab_pin.sym} 820 3530 0 0 {name=l307 lab=ve}
 C {lab_pin.sym} 820 3500 0 0 {name=l308 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 3300 0 0 {name=MNC3 w=40u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3300 0 0 {name=MNC3 w=100u l=0.5u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 3300 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 820 3270 0 0 {name=l310 lab=d3}
 C {lab_pin.sym} 820 3330 0 0 {name=l311 lab=c3}
 C {lab_pin.sym} 820 3300 0 0 {name=l312 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 3100 0 0 {name=MPD3 w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 3100 0 0 {name=MPD3 w=250u l=0.5u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X as=120p ad=120p ps=524u pd=524u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 3100 0 0 {name=l313 lab=d3}
 C {lab_pin.sym} 820 3070 0 0 {name=l314 lab=vdd}
@@ -544,7 +544,7 @@ C {lab_pin.sym} 880 3700 0 0 {name=l317 lab=d3}
 C {lab_pin.sym} 920 3670 0 0 {name=l318 lab=vdd}
 C {lab_pin.sym} 920 3730 0 0 {name=l319 lab=m3}
 C {lab_pin.sym} 920 3700 0 0 {name=l320 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 3900 0 0 {name=MND3 w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=9.6p ad=9.6p ps=41.92u pd=41.92u
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3900 0 0 {name=MND3 w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 3900 0 0 {name=l321 lab=m3}
 C {lab_pin.sym} 820 3870 0 0 {name=l322 lab=m3}
@@ -561,13 +561,13 @@ C {lab_pin.sym} 1120 3470 0 0 {name=l329 lab=c4}
 C {lab_pin.sym} 1080 3500 0 0 {name=l330 lab=n4}
 C {lab_pin.sym} 1120 3530 0 0 {name=l331 lab=ve}
 C {lab_pin.sym} 1120 3500 0 0 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3300 0 0 {name=MNC4 w=40u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3300 0 0 {name=MNC4 w=100u l=0.5u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1080 3300 0 0 {name=l333 lab=vdd}
 C {lab_pin.sym} 1120 3270 0 0 {name=l334 lab=d4}
 C {lab_pin.sym} 1120 3330 0 0 {name=l335 lab=c4}
 C {lab_pin.sym} 1120 3300 0 0 {name=l336 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3100 0 0 {name=MPD4 w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3100 0 0 {name=MPD4 w=250u l=0.5u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X as=120p ad=120p ps=524u pd=524u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1080 3100 0 0 {name=l337 lab=d4}
 C {lab_pin.sym} 1120 3070 0 0 {name=l338 lab=vdd}
@@ -579,7 +579,7 @@ C {lab_pin.sym} 1180 3700 0 0 {name=l341 lab=d4}
 C {lab_pin.sym} 1220 3670 0 0 {name=l342 lab=vdd}
 C {lab_pin.sym} 1220 3730 0 0 {name=l343 lab=m4}
 C {lab_pin.sym} 1220 3700 0 0 {name=l344 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3900 0 0 {name=MND4 w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=9.6p ad=9.6p ps=41.92u pd=41.92u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3900 0 0 {name=MND4 w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1080 3900 0 0 {name=l345 lab=m4}
 C {lab_pin.sym} 1120 3870 0 0 {name=l346 lab=m4}
@@ -596,13 +596,13 @@ C {lab_pin.sym} 1420 3470 0 0 {name=l353 lab=c5}
 C {lab_pin.sym} 1380 3500 0 0 {name=l354 lab=n5}
 C {lab_pin.sym} 1420 3530 0 0 {name=l355 lab=ve}
 C {lab_pin.sym} 1420 3500 0 0 {name=l356 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3300 0 0 {name=MNC5 w=40u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3300 0 0 {name=MNC5 w=100u l=0.5u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1380 3300 0 0 {name=l357 lab=vdd}
 C {lab_pin.sym} 1420 3270 0 0 {name=l358 lab=d5}
 C {lab_pin.sym} 1420 3330 0 0 {name=l359 lab=c5}
 C {lab_pin.sym} 1420 3300 0 0 {name=l360 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3100 0 0 {name=MPD5 w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X as=48p ad=48p ps=209.6u pd=209.6u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3100 0 0 {name=MPD5 w=250u l=0.5u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X as=120p ad=120p ps=524u pd=524u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1380 3100 0 0 {name=l361 lab=d5}
 C {lab_pin.sym} 1420 3070 0 0 {name=l362 lab=vdd}
@@ -614,7 +614,7 @@ C {lab_pin.sym} 1480 3700 0 0 {name=l365 lab=d5}
 C {lab_pin.sym} 1520 3670 0 0 {name=l366 lab=vdd}
 C {lab_pin.sym} 1520 3730 0 0 {name=l367 lab=m5}
 C {lab_pin.sym} 1520 3700 0 0 {name=l368 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3900 0 0 {name=MND5 w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=9.6p ad=9.6p ps=41.92u pd=41.92u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3900 0 0 {name=MND5 w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1380 3900 0 0 {name=l369 lab=m5}
 C {lab_pin.sym} 1420 3870 0 0 {name=l370 lab=m5}
@@ -629,3 +629,34 @@ C {lab_pin.sym} 1520 4100 0 0 {name=l376 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 3500 0 0 {name=CVE model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1800 3470 0 0 {name=l377 lab=ve}
 C {lab_pin.sym} 1800 3530 0 0 {name=l378 lab=vss}
+T {tail floors: 1 uA PTAT keeps every gm pair biased} 200 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 4400 0 0 {name=MNF1 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.84p ad=3.84p ps=16.96u pd=16.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 180 4400 0 0 {name=l700 lab=nptat}
+C {lab_pin.sym} 220 4370 0 0 {name=l701 lab=tail1}
+C {lab_pin.sym} 220 4430 0 0 {name=l702 lab=vss}
+C {lab_pin.sym} 220 4400 0 0 {name=l703 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 4400 0 0 {name=MNF2 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.84p ad=3.84p ps=16.96u pd=16.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 4400 0 0 {name=l704 lab=nptat}
+C {lab_pin.sym} 520 4370 0 0 {name=l705 lab=tail2}
+C {lab_pin.sym} 520 4430 0 0 {name=l706 lab=vss}
+C {lab_pin.sym} 520 4400 0 0 {name=l707 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 4400 0 0 {name=MNF3 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.84p ad=3.84p ps=16.96u pd=16.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 780 4400 0 0 {name=l708 lab=nptat}
+C {lab_pin.sym} 820 4370 0 0 {name=l709 lab=tail3}
+C {lab_pin.sym} 820 4430 0 0 {name=l710 lab=vss}
+C {lab_pin.sym} 820 4400 0 0 {name=l711 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4400 0 0 {name=MNF4 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.84p ad=3.84p ps=16.96u pd=16.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1080 4400 0 0 {name=l712 lab=nptat}
+C {lab_pin.sym} 1120 4370 0 0 {name=l713 lab=tail4}
+C {lab_pin.sym} 1120 4430 0 0 {name=l714 lab=vss}
+C {lab_pin.sym} 1120 4400 0 0 {name=l715 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 4400 0 0 {name=MNF5 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.84p ad=3.84p ps=16.96u pd=16.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1380 4400 0 0 {name=l716 lab=nptat}
+C {lab_pin.sym} 1420 4370 0 0 {name=l717 lab=tail5}
+C {lab_pin.sym} 1420 4430 0 0 {name=l718 lab=vss}
+C {lab_pin.sym} 1420 4400 0 0 {name=l719 lab=vss}
