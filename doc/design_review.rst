@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given
-only the specification and the plan. Each finding below was worked through by hand with a
-concrete failing case, and the plan was changed before any circuit was drawn. No limit was eased.
+only the specification and the plan. Each finding below comes with a concrete failing case, and
+the plan was changed before any circuit was drawn. No limit was eased.
 The last column names the bench or run that now covers the finding. A finding whose cover is
 not yet built is marked open and stands in ``signoff/pending``.
 

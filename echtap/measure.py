@@ -116,18 +116,31 @@ def crossings(x, y, level=0.0, rising=False):
 def handovers(vctrl, tails, floor=0.01):
     """vctrl at which tail k+1 overtakes tail k as vctrl rises, for each neighbouring pair.
 
-    Crossings where both tails are under `floor` of the largest summed current are leakage, not
-    hand-overs, and are passed over.
+    Crossings where both tails are under `floor` of the largest summed current are leakage and are
+    passed over. Where tail k+1 never overtakes tail k inside the sweep, the hand-over is reported
+    at the sweep's end that bounds it: its start if tail k+1 is already ahead there (as when the
+    current walks the wrong way), its end if tail k+1 is still behind there.
     """
+    vctrl = np.asarray(vctrl, float)
     tails = [np.asarray(tail, float) for tail in tails]
     total = float(np.max(np.sum(tails, axis=0)))
+    if total <= 0:
+        raise MeasureError("no tail current")
     points = []
     for k in range(len(tails) - 1):
-        pair = tails[k] + tails[k + 1]
-        found = [x for x in crossings(vctrl, tails[k + 1] - tails[k], rising=True) if np.interp(x, vctrl, pair) > 2 * floor * total]
-        if len(found) != 1:
-            raise MeasureError(f"tails {k + 1} and {k + 2} cross {len(found)} times")
-        points.append(found[0])
+        pair, difference = tails[k] + tails[k + 1], tails[k + 1] - tails[k]
+        significant = pair > 2 * floor * total
+        if not significant.any():
+            raise MeasureError(f"tails {k + 1} and {k + 2} never carry current")
+        found = [x for x in crossings(vctrl, difference, rising=True) if np.interp(x, vctrl, pair) > 2 * floor * total]
+        if len(found) > 1:
+            raise MeasureError(f"tail {k + 2} overtakes tail {k + 1} {len(found)} times")
+        if found:
+            points.append(found[0])
+        elif difference[significant][0] > 0:
+            points.append(float(vctrl[0]))
+        else:
+            points.append(float(vctrl[-1]))
     return points
 
 

@@ -161,17 +161,26 @@ def test_handovers_pass_over_crossings_in_the_leakage():
     assert points[0] == pytest.approx(0.4375, abs=2e-3)
 
 
-def test_handovers_fail_when_the_current_moves_the_wrong_way():
+def test_handovers_of_current_moving_the_wrong_way_sit_at_the_sweep_start():
     vctrl = np.linspace(0.1, 1.3, 241)
     tails = gaussian_tails(vctrl, [1.05, 0.875, 0.7, 0.525, 0.35])
-    with pytest.raises(measure.MeasureError):
-        measure.handovers(vctrl, tails)
+    points = measure.handovers(vctrl, tails)
+    assert points == pytest.approx([0.1] * 4)
+    assert measure.end_margin(points) == pytest.approx(-0.1)
 
 
-def test_handovers_fail_on_tails_that_never_cross():
+def test_a_tail_that_never_conducts_bounds_its_hand_overs_by_the_sweep():
     vctrl = np.linspace(0.1, 1.3, 121)
     tails = gaussian_tails(vctrl, [0.35, 0.525, 0.7, 0.875, 1.05])
     tails[1] = tails[1] * 0
+    points = measure.handovers(vctrl, tails)
+    assert points[:2] == pytest.approx([1.3, 0.1])
+
+
+def test_handovers_fail_on_tails_that_trade_places_twice():
+    vctrl = np.linspace(0.1, 1.3, 241)
+    tails = gaussian_tails(vctrl, [0.35, 0.525, 0.7, 0.875, 1.05])
+    tails[1] = tails[1] + 1.5 * np.exp(-((vctrl - 0.28) / 0.02) ** 2)
     with pytest.raises(measure.MeasureError):
         measure.handovers(vctrl, tails)
 

@@ -28,6 +28,20 @@ signed off. Rows still open are listed with their reasons in `signoff/pending`.
 <!-- results: begin -->
 <!-- results: end -->
 
+## Blocks
+
+| cell | what it does |
+|---|---|
+| attenuator | rppd R-2R ladder per side, 50 ohm series and 100 ohm shunts to vcm, with a separate 100 ohm termination at tap 5, so every tap is 6.02 dB below the last |
+| gm_array | five npn13G2 pairs (Nx = 8) on one 211 ohm rppd load per side; vcm sits a PTAT drop of 0.46 V (27 C) below vdd, from 0.41 mA through 1.1 kohm so the driver's coupling capacitors charge quickly |
+| expgen | iref mirrors, a delta-VBE PTAT core with start-up, a five-node rppd chain fed by equal PMOS sources and sunk at its ends through a linear split steered by vctrl, a chain level loop, the emitter-coupled interpolator with collector cascodes, and 1:2 then 1:25 mirrors to the tails (2.5 mA PTAT in all) |
+| buffer | npn13G2 emitter followers with 2.4 mA NMOS sinks |
+| detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) with repeated devices, averaging loads near 15 MHz |
+| integrator | undegenerated npn13G2 pair, 12 units a side, tail 20 uA fast and 2 uA slow; PMOS output stage against a 40 uA sink; 10 pF Miller capacitor; a windup clamp that compares MO with a replica; agc_en turns the sink and the clamp off |
+
+The design review of the plan and the tests that cover its findings are in
+`doc/design_review.rst`. Each design failure met on the way has a short note in `doc/failures/`.
+
 ## Pins
 
 | pin | use |
