@@ -32,6 +32,8 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@grep -qiE '^x\S+ .* (npn13g2|sg13_hv_[np]mos|rppd|rsil|cap_cmim)( |$$)' $@ || \
+		{ echo "netlist of $* has no kit device: xschem did not find the kit's symbols"; rm -f $@; exit 1; }
 
 sim: netlist venv
 	signoff sim signoff/echtap.toml agc --corner tt
