@@ -38,7 +38,7 @@ C {lab_pin.sym} 820 30 0 0 {name=l15 lab=tfast}
 C {lab_pin.sym} 820 0 0 0 {name=l16 lab=vss}
 T {fast switch} 840 -60 0 0 0.2 0.2 {}
 T {input pair, undegenerated: gm and slew both follow the tail} 200 180 0 0 0.2 0.2 {}
-T {24 units a side: the kit spreads Is by 10 % per instance} 240 240 0 0 0.2 0.2 {}
+T {twelve units a side: the kit spreads Is by 10 % per instance} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=QP0 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 270 0 0 {name=l1001 lab=x}
 C {lab_pin.sym} 180 300 0 0 {name=l1002 lab=detp}
@@ -267,123 +267,3 @@ C {lab_pin.sym} 1380 1800 0 0 {name=l2062 lab=ibias}
 C {lab_pin.sym} 1420 1830 0 0 {name=l2063 lab=vss}
 C {lab_pin.sym} 1420 1800 0 0 {name=l2064 lab=vss}
 T {0.13 uA: holds the clamp gate at vss while idle} 1440 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2600 300 0 0 {name=QP12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2620 270 0 0 {name=l2001 lab=x}
-C {lab_pin.sym} 2580 300 0 0 {name=l2002 lab=detp}
-C {lab_pin.sym} 2620 330 0 0 {name=l2003 lab=tail}
-C {lab_pin.sym} 2620 300 0 0 {name=l2004 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2800 300 0 0 {name=QP13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2820 270 0 0 {name=l2005 lab=x}
-C {lab_pin.sym} 2780 300 0 0 {name=l2006 lab=detp}
-C {lab_pin.sym} 2820 330 0 0 {name=l2007 lab=tail}
-C {lab_pin.sym} 2820 300 0 0 {name=l2008 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3000 300 0 0 {name=QP14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3020 270 0 0 {name=l2009 lab=x}
-C {lab_pin.sym} 2980 300 0 0 {name=l2010 lab=detp}
-C {lab_pin.sym} 3020 330 0 0 {name=l2011 lab=tail}
-C {lab_pin.sym} 3020 300 0 0 {name=l2012 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3200 300 0 0 {name=QP15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3220 270 0 0 {name=l2013 lab=x}
-C {lab_pin.sym} 3180 300 0 0 {name=l2014 lab=detp}
-C {lab_pin.sym} 3220 330 0 0 {name=l2015 lab=tail}
-C {lab_pin.sym} 3220 300 0 0 {name=l2016 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3400 300 0 0 {name=QP16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3420 270 0 0 {name=l2017 lab=x}
-C {lab_pin.sym} 3380 300 0 0 {name=l2018 lab=detp}
-C {lab_pin.sym} 3420 330 0 0 {name=l2019 lab=tail}
-C {lab_pin.sym} 3420 300 0 0 {name=l2020 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3600 300 0 0 {name=QP17 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3620 270 0 0 {name=l2021 lab=x}
-C {lab_pin.sym} 3580 300 0 0 {name=l2022 lab=detp}
-C {lab_pin.sym} 3620 330 0 0 {name=l2023 lab=tail}
-C {lab_pin.sym} 3620 300 0 0 {name=l2024 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3800 300 0 0 {name=QP18 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3820 270 0 0 {name=l2025 lab=x}
-C {lab_pin.sym} 3780 300 0 0 {name=l2026 lab=detp}
-C {lab_pin.sym} 3820 330 0 0 {name=l2027 lab=tail}
-C {lab_pin.sym} 3820 300 0 0 {name=l2028 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4000 300 0 0 {name=QP19 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4020 270 0 0 {name=l2029 lab=x}
-C {lab_pin.sym} 3980 300 0 0 {name=l2030 lab=detp}
-C {lab_pin.sym} 4020 330 0 0 {name=l2031 lab=tail}
-C {lab_pin.sym} 4020 300 0 0 {name=l2032 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4200 300 0 0 {name=QP20 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4220 270 0 0 {name=l2033 lab=x}
-C {lab_pin.sym} 4180 300 0 0 {name=l2034 lab=detp}
-C {lab_pin.sym} 4220 330 0 0 {name=l2035 lab=tail}
-C {lab_pin.sym} 4220 300 0 0 {name=l2036 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4400 300 0 0 {name=QP21 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4420 270 0 0 {name=l2037 lab=x}
-C {lab_pin.sym} 4380 300 0 0 {name=l2038 lab=detp}
-C {lab_pin.sym} 4420 330 0 0 {name=l2039 lab=tail}
-C {lab_pin.sym} 4420 300 0 0 {name=l2040 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4600 300 0 0 {name=QP22 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4620 270 0 0 {name=l2041 lab=x}
-C {lab_pin.sym} 4580 300 0 0 {name=l2042 lab=detp}
-C {lab_pin.sym} 4620 330 0 0 {name=l2043 lab=tail}
-C {lab_pin.sym} 4620 300 0 0 {name=l2044 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4800 300 0 0 {name=QP23 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4820 270 0 0 {name=l2045 lab=x}
-C {lab_pin.sym} 4780 300 0 0 {name=l2046 lab=detp}
-C {lab_pin.sym} 4820 330 0 0 {name=l2047 lab=tail}
-C {lab_pin.sym} 4820 300 0 0 {name=l2048 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2600 420 0 0 {name=QN12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2620 390 0 0 {name=l2049 lab=mir}
-C {lab_pin.sym} 2580 420 0 0 {name=l2050 lab=detn}
-C {lab_pin.sym} 2620 450 0 0 {name=l2051 lab=tail}
-C {lab_pin.sym} 2620 420 0 0 {name=l2052 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2800 420 0 0 {name=QN13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2820 390 0 0 {name=l2053 lab=mir}
-C {lab_pin.sym} 2780 420 0 0 {name=l2054 lab=detn}
-C {lab_pin.sym} 2820 450 0 0 {name=l2055 lab=tail}
-C {lab_pin.sym} 2820 420 0 0 {name=l2056 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3000 420 0 0 {name=QN14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3020 390 0 0 {name=l2057 lab=mir}
-C {lab_pin.sym} 2980 420 0 0 {name=l2058 lab=detn}
-C {lab_pin.sym} 3020 450 0 0 {name=l2059 lab=tail}
-C {lab_pin.sym} 3020 420 0 0 {name=l2060 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3200 420 0 0 {name=QN15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3220 390 0 0 {name=l2061 lab=mir}
-C {lab_pin.sym} 3180 420 0 0 {name=l2062 lab=detn}
-C {lab_pin.sym} 3220 450 0 0 {name=l2063 lab=tail}
-C {lab_pin.sym} 3220 420 0 0 {name=l2064 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3400 420 0 0 {name=QN16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3420 390 0 0 {name=l2065 lab=mir}
-C {lab_pin.sym} 3380 420 0 0 {name=l2066 lab=detn}
-C {lab_pin.sym} 3420 450 0 0 {name=l2067 lab=tail}
-C {lab_pin.sym} 3420 420 0 0 {name=l2068 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3600 420 0 0 {name=QN17 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3620 390 0 0 {name=l2069 lab=mir}
-C {lab_pin.sym} 3580 420 0 0 {name=l2070 lab=detn}
-C {lab_pin.sym} 3620 450 0 0 {name=l2071 lab=tail}
-C {lab_pin.sym} 3620 420 0 0 {name=l2072 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3800 420 0 0 {name=QN18 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3820 390 0 0 {name=l2073 lab=mir}
-C {lab_pin.sym} 3780 420 0 0 {name=l2074 lab=detn}
-C {lab_pin.sym} 3820 450 0 0 {name=l2075 lab=tail}
-C {lab_pin.sym} 3820 420 0 0 {name=l2076 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4000 420 0 0 {name=QN19 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4020 390 0 0 {name=l2077 lab=mir}
-C {lab_pin.sym} 3980 420 0 0 {name=l2078 lab=detn}
-C {lab_pin.sym} 4020 450 0 0 {name=l2079 lab=tail}
-C {lab_pin.sym} 4020 420 0 0 {name=l2080 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4200 420 0 0 {name=QN20 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4220 390 0 0 {name=l2081 lab=mir}
-C {lab_pin.sym} 4180 420 0 0 {name=l2082 lab=detn}
-C {lab_pin.sym} 4220 450 0 0 {name=l2083 lab=tail}
-C {lab_pin.sym} 4220 420 0 0 {name=l2084 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4400 420 0 0 {name=QN21 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4420 390 0 0 {name=l2085 lab=mir}
-C {lab_pin.sym} 4380 420 0 0 {name=l2086 lab=detn}
-C {lab_pin.sym} 4420 450 0 0 {name=l2087 lab=tail}
-C {lab_pin.sym} 4420 420 0 0 {name=l2088 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4600 420 0 0 {name=QN22 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4620 390 0 0 {name=l2089 lab=mir}
-C {lab_pin.sym} 4580 420 0 0 {name=l2090 lab=detn}
-C {lab_pin.sym} 4620 450 0 0 {name=l2091 lab=tail}
-C {lab_pin.sym} 4620 420 0 0 {name=l2092 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4800 420 0 0 {name=QN23 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4820 390 0 0 {name=l2093 lab=mir}
-C {lab_pin.sym} 4780 420 0 0 {name=l2094 lab=detn}
-C {lab_pin.sym} 4820 450 0 0 {name=l2095 lab=tail}
-C {lab_pin.sym} 4820 420 0 0 {name=l2096 lab=vss}
