@@ -106,7 +106,8 @@ A second reading of the plan raised two loop cases, which are kept here with the
      - Offset budget for the detector and integrator referred to output level, and a level
        error run with mismatch samples at each corner. The squaring cells now use repeated
        instances and a larger signal, and the integrator pair twelve units a side.
-     - ``balance`` bench (row level_mismatch, 30 mismatch samples at each corner).
+     - ``balance`` bench (row level_mismatch, 30 mismatch samples at each corner). Met at tt
+       and slow_cold; two samples at fast_hot level more than 1 dB low, so the row is open.
    * - C2
      - No closed-loop bench runs in slow mode, where an error current of 0.2 uA at the first
        stage's output moves the level by 2 dB or more.

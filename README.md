@@ -26,6 +26,30 @@ corner, temperature and mismatch sample that its bench runs. The table is writte
 signed off. Rows still open are listed with their reasons in `signoff/pending`.
 
 <!-- results: begin -->
+Figures from `signoff run signoff/echtap.toml`, simulated from the schematic netlists (no layout is extracted yet).
+
+| row | limit | unit | typical | worst | where | runs | status |
+|---|---|---|---|---|---|---|---|
+| gain_max | at least 12 | dB | 13.7 | 12.5 | slow_cold | 3 | met |
+| gain_min | at most -8 | dB | -9.76 | -8.89 | fast_hot | 3 | met |
+| gain_law | at most 1.5 | dB | 0.868 | 0.868 | tt sample 30 | 30 | met |
+| s11 | at most -10 | dB | -19.2 | -18 | fast_hot | 3 | met |
+| noise_figure | at most 10 | dB | 7.17 | 7.63 | fast_hot | 3 | met |
+| settle_time | at most 1 | us | 0.511 | 0.646 | slow_cold | 3 | met |
+| settle_overshoot | at most 2 | dB | 0.00954 | 0.234 | fast_hot | 3 | met |
+| speed_ratio | at least 8 and at most 12 |  |  |  |  | 0 | not measured |
+| power | at most 16 | mW | 15 | 15 | tt | 1 | met |
+| iip3 | at least -5 | dBm | 12.3 | 10.2 | slow_cold | 3 | met (stretch) |
+| end_taps | at least 0 | mV | 184 | 153 | slow_cold temp=85 | 6 | met |
+| vce | at most 1.5 | V | 1.22 | 1.25 | fast_hot | 3 | met |
+| function_typical | at most 1 | dB | 0.0864 | 0.0864 | tt | 1 | met |
+| function | at most 1 | dB | 0.0864 | 0.246 | slow_cold | 3 | met |
+| loop_stability | at most 20 | % | 0.315 | 4.91 | fast_hot | 3 | met |
+| integrator_stability | at least 45 | deg | 74.3 | 64.9 | fast_hot | 3 | met |
+| startup | at most 2 | us | 0 | 0.0431 | slow_cold | 3 | met |
+| model_agreement | at most 0.5 | dB |  |  |  | 0 | not measured |
+| function_slow | at most 1 | dB | 0.0556 | 0.243 | slow_cold | 3 | met |
+| level_mismatch | at least -1 and at most 1 | dB | -0.867 | -1.13 | fast_hot sample 3 | 90 | missed |
 <!-- results: end -->
 
 ## Blocks
