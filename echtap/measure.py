@@ -123,16 +123,16 @@ def handovers(vctrl, tails, floor=0.01):
     """
     vctrl = np.asarray(vctrl, float)
     tails = [np.asarray(tail, float) for tail in tails]
-    total = float(np.max(np.sum(tails, axis=0)))
-    if total <= 0:
+    threshold = 2 * floor * float(np.max(np.sum(tails, axis=0)))
+    if threshold <= 0:
         raise MeasureError("no tail current")
     points = []
     for k in range(len(tails) - 1):
         pair, difference = tails[k] + tails[k + 1], tails[k + 1] - tails[k]
-        significant = pair > 2 * floor * total
+        significant = pair > threshold
         if not significant.any():
             raise MeasureError(f"tails {k + 1} and {k + 2} never carry current")
-        found = [x for x in crossings(vctrl, difference, rising=True) if np.interp(x, vctrl, pair) > 2 * floor * total]
+        found = [x for x in crossings(vctrl, difference, rising=True) if np.interp(x, vctrl, pair) > threshold]
         if len(found) > 1:
             raise MeasureError(f"tail {k + 2} overtakes tail {k + 1} {len(found)} times")
         if found:

@@ -94,15 +94,15 @@ def agc_slow(folder):
     """Level error in slow mode; the drift after fast goes low must have died out by the end."""
     time, level_db, switched = level(folder, "agc_slow.txt")
     figures = settled_level(time, level_db, 200e-9)
-    last = level_db[time >= time[-1] - 1e-6]
-    figures["drift_db_per_us"] = float(np.polyfit(time[time >= time[-1] - 1e-6] * 1e6, last, 1)[0])
+    last = time >= time[-1] - 1e-6
+    figures["drift_db_per_us"] = float(np.polyfit(time[last] * 1e6, level_db[last], 1)[0])
     figures["switch_step_db"] = float(np.max(np.abs(level_db[time >= switched] - level_db[time < switched][-1])))
     return figures
 
 
 def stability(folder):
     time, level_db, step = level(folder, "stability.txt")
-    levelled(float(np.mean(level_db[time >= time[-1] - 100e-9])))
+    levelled(settled_level(time, level_db, 100e-9)["level_dbm"])
     return {"overshoot_pct": measure.overshoot_share(time, level_db, step)}
 
 

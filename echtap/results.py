@@ -29,7 +29,7 @@ def rows(values_path, limits_paths):
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise ValueError(f"{values_path}: unexpected columns {reader.fieldnames}")
         for record in reader:
-            measured.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
+            measured.setdefault(record["row"], []).append((record["where"], float(record["value"])))
     table = []
     for spec in specs:
         name = spec["name"]
@@ -58,8 +58,14 @@ def _badness(spec, value):
     return max(sides)
 
 
-def markdown(table, run):
-    lines = [f"Figures from `{run}`, simulated from the schematic netlists (no layout is extracted yet).", "",
+def netlists(values_path):
+    """The kinds of netlist (schematic, extracted) that the run's figures come from."""
+    with open(values_path, newline="") as handle:
+        return sorted({record["netlist"] for record in csv.DictReader(handle)})
+
+
+def markdown(table, run, kinds):
+    lines = [f"Figures from `{run}`, simulated from the {' and '.join(kinds)} netlists.", "",
              "| row | limit | unit | typical | worst | where | runs | status |", "|---|---|---|---|---|---|---|---|"]
     for name, limit, unit, typical, worst, where, count, status in table:
         shown = [f"{value:.3g}" if value is not None else "" for value in (typical, worst)]
@@ -81,7 +87,7 @@ def main(argv):
         return 2
     readme = argv[-1] if argv[-1].endswith(".md") else None
     limits = [path for path in argv[1:] if path.endswith(".toml")]
-    text = markdown(rows(argv[0], limits), "signoff run signoff/echtap.toml")
+    text = markdown(rows(argv[0], limits), "signoff run signoff/echtap.toml", netlists(argv[0]))
     if readme:
         replace(readme, text)
     else:

@@ -24,6 +24,7 @@ def test_readme_table_replaced_between_markers(tmp_path):
     text = readme.read_text()
     assert "placeholder table" not in text and "| vce | at most 1.5 | V | 1.2 | 1.6 | fast_hot | 3 | missed |" in text
     assert text.endswith("rest\n")
+    assert "simulated from the schematic netlists" in text
 
 
 def test_garbled_values_and_missing_markers_fail(tmp_path):

@@ -26,7 +26,7 @@ corner, temperature and mismatch sample that its bench runs. The table is writte
 signed off. Rows still open are listed with their reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Figures from `signoff run signoff/echtap.toml`, simulated from the schematic netlists (no layout is extracted yet).
+Figures from `signoff run signoff/echtap.toml`, simulated from the schematic netlists.
 
 | row | limit | unit | typical | worst | where | runs | status |
 |---|---|---|---|---|---|---|---|
