@@ -31,21 +31,21 @@ C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=CON model=cparasitic C=30f spicepr
 C {lab_pin.sym} 900 370 0 0 {name=l11 lab=outn}
 C {lab_pin.sym} 900 430 0 0 {name=l12 lab=vss}
 T {sinks} 200 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=MBD w=2.2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.056p ad=1.056p ps=5.36u pd=5.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=MBD w=2.2u l=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=1.056p ad=1.056p ps=5.36u pd=5.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 670 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 180 700 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 220 730 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 220 700 0 0 {name=l16 lab=vss}
-T {20 uA PTAT in} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 700 0 0 {name=MBP w=2.2u l=0.5u ng=1 m=123 model=sg13_hv_nmos spiceprefix=X as=1.056p ad=1.056p ps=5.36u pd=5.36u
+T {150 uA constant in, 8 units} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 700 0 0 {name=MBP w=2.2u l=0.5u ng=1 m=128 model=sg13_hv_nmos spiceprefix=X as=1.056p ad=1.056p ps=5.36u pd=5.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 670 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 680 700 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 720 730 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 720 700 0 0 {name=l20 lab=vss}
-T {m=123: 2.4 mA, drain sits below the diode} 740 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 700 0 0 {name=MBN w=2.2u l=0.5u ng=1 m=123 model=sg13_hv_nmos spiceprefix=X as=1.056p ad=1.056p ps=5.36u pd=5.36u
+T {16:1, 2.4 mA: drain sits below the diode} 740 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 700 0 0 {name=MBN w=2.2u l=0.5u ng=1 m=128 model=sg13_hv_nmos spiceprefix=X as=1.056p ad=1.056p ps=5.36u pd=5.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 670 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 1180 700 0 0 {name=l22 lab=ibias}

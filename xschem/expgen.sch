@@ -166,13 +166,13 @@ C {lab_pin.sym} 620 1070 0 0 {name=l90 lab=ve}
 C {lab_pin.sym} 620 1130 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=l92 lab=vss}
 T {x5: 50 uA interpolator sum, sets 2.5 mA of tail} 640 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1100 0 0 {name=MPBUF w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X as=19.2p ad=19.2p ps=83.84u pd=83.84u
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1100 0 0 {name=MPBUF w=300u l=2u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X as=144p ad=144p ps=628.8u pd=628.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 780 1100 0 0 {name=l93 lab=pb}
+C {lab_pin.sym} 780 1100 0 0 {name=l93 lab=pref}
 C {lab_pin.sym} 820 1070 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 820 1130 0 0 {name=l95 lab=ib_buf}
 C {lab_pin.sym} 820 1100 0 0 {name=l96 lab=vdd}
-T {20 uA} 840 1050 0 0 0.2 0.2 {}
+T {150 uA constant: 30 units of the pref diode's 5 uA} 840 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1100 0 0 {name=MPDET w=20u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=9.6p ad=9.6p ps=41.92u pd=41.92u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 1100 0 0 {name=l97 lab=pb}

@@ -7,7 +7,7 @@ Echtap signal path: S-parameters and operating point, one tail at a time
 
 Vdd vdd 0 {vdd}
 Bvcm vdd ib_vcm I = 10u * (temper + 273.15) / 300.15 * {rtrack}
-Bbuf vdd ib_buf I = 20u * (temper + 273.15) / 300.15 * {rtrack}
+Ibuf vdd ib_buf 150u
 
 * tail k carries itail when sel_k is 1
 Vsel1 sel1 0 dc 1
