@@ -13,7 +13,7 @@ CELLS := attenuator gm_array expgen buffer detector integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist venv sim test pytest signoff iip3 results clean
+.PHONY: all netlist venv sim test pytest signoff iip3 level-mismatch crossings results clean
 
 all: netlist venv
 
@@ -53,6 +53,17 @@ test: netlist pytest signoff
 
 iip3: netlist venv
 	signoff sim signoff/echtap.toml iip3
+
+# the level over 30 mismatch samples a corner, where CI runs 10; about 2 CPU-hours
+level-mismatch: netlist venv
+	signoff sim signoff/echtap.toml level --samples 30 --out build/level-mismatch > build/level-mismatch.log 2>&1; \
+		status=$$?; cat build/level-mismatch.log; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSING_BENCHES := blk_signal blk_signal_start blk_expgen blk_expgen_start blk_expgen_loop blk_detector integrator
+crossings: netlist venv
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --out build/crossings > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
 
 # README results table from the last signoff run
 results: venv

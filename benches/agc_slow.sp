@@ -1,12 +1,13 @@
 Echtap tracking in slow mode after fast acquisition, -12 dBm at 900 MHz, setpoint -10 dBm
 .include spice/echtap.spice
 .include benches/fixture.inc
-* agc_en follows the supply ramp; fast falls at 1 us, once the fast loop has levelled
-.param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=0.1u fast_v={vdd} slow_from_s=1u
+* The carrier is on from the start and the fast loop acquires from its floor; fast falls at
+* 1 us, once the fast loop has levelled at every corner, and the slow loop then holds the level.
+.param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1u
 .param f0=0.9e9
 .param emf={2*sqrt(2*100*1e-3*10**(-12/10))}
 
-vsupply vdd 0 pwl(0 0 0.1u {vdd})
+vsupply vdd 0 {vdd}
 
 vsp srcp 0 sin(0 {emf/2} {f0})
 vsn srcn 0 sin(0 {-emf/2} {f0})
@@ -15,7 +16,7 @@ vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
-tran 50p 7u 0 50p uic
+tran 50p 3.6u 0 50p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -3,8 +3,8 @@ Echtap fast-mode loop stability, +2 dB input step at the setpoint
 .include benches/fixture.inc
 .param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
 * The operating point has no carrier, so the integrator starts on its rail. The step waits
-* 1.5 us, which lets the loop level the first tone at every corner.
-.param f0=0.9e9 t_step=1.5u
+* 1.1 us, which lets the loop level the first tone at every corner.
+.param f0=0.9e9 t_step=1.1u
 .param emf_low={2*sqrt(2*100*1e-3*10**(-12/10))}
 .param emf_high={2*sqrt(2*100*1e-3*10**(-10/10))}
 
@@ -19,7 +19,7 @@ vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
-tran 50p 2.5u 0 50p
+tran 50p 2.1u 0 50p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -31,7 +32,8 @@ def level_dbm(time, voltage, carrier_hz, points_per_period=32):
     """Output level in dBm over a sliding window of one carrier period.
 
     The transient's uneven steps are resampled onto a uniform grid first, so the window holds
-    exactly one period and the carrier's ripple cancels.
+    exactly one period and the carrier's ripple cancels. The resampling is a cubic spline,
+    because straight lines between 20 samples a period read the level about 0.05 dB low.
     """
     time, voltage = np.asarray(time, float), np.asarray(voltage, float)
     _check(time, voltage)
@@ -42,7 +44,7 @@ def level_dbm(time, voltage, carrier_hz, points_per_period=32):
         raise MeasureError("waveform shorter than two carrier periods")
     step = period / points_per_period
     grid = np.arange(time[0], time[-1], step)
-    sampled = np.interp(grid, time, voltage)
+    sampled = CubicSpline(time, voltage)(grid)
     squares = np.convolve(sampled ** 2, np.ones(points_per_period) / points_per_period, mode="valid")
     centres = grid[: len(squares)] + period / 2
     return centres, dbm(np.sqrt(squares))
@@ -98,6 +100,24 @@ def law_error(vctrl, gain_db, span_db=18.0):
         raise MeasureError("fewer than three points in the central span")
     slope, offset = np.polyfit(vctrl[inside], gain_db[inside], 1)
     return float(np.max(np.abs(gain_db[inside] - (slope * vctrl[inside] + offset)))), float(slope)
+
+
+def settled_level(time, level_db, window, drift_limit_db=0.1):
+    """Mean level over the final window and its drift across it, in dB.
+
+    The drift is the slope of a straight-line fit times the window, so the carrier ripple that is
+    left after the one-period average cancels. A level that still drifts by more than
+    drift_limit_db has not settled, and its mean is refused.
+    """
+    time, level_db = np.asarray(time, float), np.asarray(level_db, float)
+    _check(time, level_db)
+    final = time >= time[-1] - window
+    if final.sum() < 3 or time[-1] - time[0] < window:
+        raise MeasureError("record shorter than the final window")
+    drift = float(np.polyfit(time[final] - time[-1], level_db[final], 1)[0] * window)
+    if abs(drift) > drift_limit_db:
+        raise MeasureError(f"the level still drifts by {drift:+.3f} dB over the final {window * 1e9:.0f} ns")
+    return float(np.mean(level_db[final])), drift
 
 
 def crossings(x, y, level=0.0, rising=False):
@@ -209,3 +229,30 @@ def iip3_dbm(pin_dbm, fundamental, third):
     if fundamental <= 0 or third <= 0:
         raise MeasureError("amplitudes must be positive")
     return pin_dbm + 20 * math.log10(fundamental / third) / 2
+
+
+def worst_iip3_dbm(pin_dbm, lower, upper):
+    """The lower of the two intercepts, each from a (fundamental, third-order product) pair.
+
+    lower pairs f1 with 2 f1 - f2, upper pairs f2 with 2 f2 - f1.
+    """
+    return min(iip3_dbm(pin_dbm, *lower), iip3_dbm(pin_dbm, *upper))
+
+
+def highest_vce(data, devices):
+    """Highest collector-emitter voltage over every device and sample, and the device it belongs to.
+
+    data maps net names to sampled voltages (ground as "0"); devices is a list of
+    (name, [collector, base, emitter, ...]).
+    """
+    worst, where = -math.inf, ""
+    for name, nets in devices:
+        collector, emitter = (np.zeros(1) if net == "0" else np.asarray(data[net], float) for net in (nets[0], nets[2]))
+        if not np.all(np.isfinite(collector)) or not np.all(np.isfinite(emitter)):
+            raise MeasureError(f"non-finite voltage at {name}")
+        value = float(np.max(collector - emitter))
+        if value > worst:
+            worst, where = value, name
+    if not devices:
+        raise MeasureError("no devices")
+    return worst, where

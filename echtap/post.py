@@ -57,14 +57,31 @@ def noise(folder):
     return {"nf_db": measure.noise_figure(density, measure.R_PORT, float(os.environ["SIGNOFF_TEMP"]))}
 
 
-def level(folder, name):
+# npn13G2 of the signal path whose nets the loop benches save: (device, [collector, base, emitter])
+SIGNAL_PATH_NPN = [(f"xdut.xgm.xq{tap}{side}", [f"v(xdut.vga{'n' if side == 'p' else 'p'})", "", f"v(xdut.tail{tap})"])
+                   for tap in range(1, 6) for side in "pn"]
+SIGNAL_PATH_NPN += [("xdut.xbuffer.xqfp", ["v(vdd)", "", "v(outp)"]), ("xdut.xbuffer.xqfn", ["v(vdd)", "", "v(outn)"])]
+
+
+def signal_path_vce(columns):
+    """Highest Vce of the gm pairs and followers over a loop bench's whole record."""
+    value, where = measure.highest_vce(columns, SIGNAL_PATH_NPN)
+    print(f"vce: highest at {where}", file=sys.stderr)
+    return value
+
+
+def level(folder, name, needed=()):
     """Output level over one carrier period, the carrier being the deck's own column."""
-    columns = read_table(folder / name, ("time", "vout", "mark", "v(carrier)"))
+    columns = read_table(folder / name, ("time", "vout", "mark", "v(carrier)") + tuple(needed))
     carrier = columns["v(carrier)"]
     if not np.all(carrier == carrier[0]) or carrier[0] <= 0:
         raise measure.MeasureError("the carrier column is not one positive frequency")
     time, level_db = measure.level_dbm(columns["time"], columns["vout"], float(carrier[0]))
-    return time, level_db, marked(columns)
+    return time, level_db, marked(columns), columns
+
+
+def vce_columns():
+    return tuple(sorted({net for _, nets in SIGNAL_PATH_NPN for net in (nets[0], nets[2])}))
 
 
 def levelled(final, limit_db=1.0):
@@ -74,34 +91,40 @@ def levelled(final, limit_db=1.0):
 
 
 def settle(folder):
-    time, level_db, step = level(folder, "settle.txt")
+    time, level_db, step, columns = level(folder, "settle.txt", vce_columns())
     settle_s, overshoot, final = measure.settling(time, level_db, step)
     levelled(final)
-    return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final}
+    return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final, "vce_max_v": signal_path_vce(columns)}
 
 
 def settled_level(time, level_db, window):
-    final = float(np.mean(level_db[time >= time[-1] - window]))
-    return {"level_error_db": abs(final - SETPOINT_DBM), "level_dbm": final}
+    final, drift = measure.settled_level(time, level_db, window)
+    return {"level_error_db": abs(final - SETPOINT_DBM), "error_db": final - SETPOINT_DBM, "level_dbm": final, "drift_db": drift}
 
 
 def agc(folder):
-    time, level_db, _ = level(folder, "agc.txt")
-    return settled_level(time, level_db, 100e-9)
+    time, level_db, _, columns = level(folder, "agc.txt", vce_columns())
+    return settled_level(time, level_db, 200e-9) | {"vce_max_v": signal_path_vce(columns)}
 
 
 def agc_slow(folder):
-    """Level error in slow mode; the drift after fast goes low must have died out by the end."""
-    time, level_db, switched = level(folder, "agc_slow.txt")
+    """Level error in slow mode, and the level's largest step after fast goes low."""
+    time, level_db, switched, columns = level(folder, "agc_slow.txt")
     figures = settled_level(time, level_db, 200e-9)
-    last = time >= time[-1] - 1e-6
-    figures["drift_db_per_us"] = float(np.polyfit(time[last] * 1e6, level_db[last], 1)[0])
-    figures["switch_step_db"] = float(np.max(np.abs(level_db[time >= switched] - level_db[time < switched][-1])))
+    # the last window that closes before the switch, since each window spans one carrier period
+    before = level_db[time <= switched - 0.5 / columns["v(carrier)"][0]][-1]
+    figures["switch_step_db"] = float(np.max(np.abs(level_db[time >= switched] - before)))
     return figures
 
 
+def level_mismatch(folder):
+    """Signed level error of the whole chain, for the mismatch samples."""
+    time, level_db, _, _ = level(folder, "level.txt")
+    return settled_level(time, level_db, 200e-9)
+
+
 def stability(folder):
-    time, level_db, step = level(folder, "stability.txt")
+    time, level_db, step, _ = level(folder, "stability.txt")
     levelled(settled_level(time, level_db, 100e-9)["level_dbm"])
     return {"overshoot_pct": measure.overshoot_share(time, level_db, step)}
 
@@ -127,12 +150,7 @@ def vce(folder):
                              folder / "cells.spice"], "npn13g2")
     if not found:
         raise measure.MeasureError("no npn13G2 in the netlist")
-    worst, where = -np.inf, ""
-    for name, nets in found:
-        collector, emitter = (np.zeros(1) if net == "0" else np.asarray(data[net]) for net in nets[0:3:2])
-        value = float(np.max(collector - emitter))
-        if value > worst:
-            worst, where = value, name
+    worst, where = measure.highest_vce(data, found)
     print(f"vce: highest at {where}", file=sys.stderr)
     return {"max_v": worst}
 
@@ -141,12 +159,12 @@ def iip3(folder):
     columns = read_table(folder / "iip3.txt", ("time", "vout", "pin_dbm"))
     f1, f2, record = 2.70e9, 2.71e9, 100e-9
     pin_dbm = float(columns["pin_dbm"][0])
-    fundamental, third = measure.tone_amplitudes(columns["time"], columns["vout"], (f1, 2 * f1 - f2), record)
-    return {"min_gain_dbm": measure.iip3_dbm(pin_dbm, fundamental, third)}
+    tones = measure.tone_amplitudes(columns["time"], columns["vout"], (f1, 2 * f1 - f2, f2, 2 * f2 - f1), record)
+    return {"min_gain_dbm": measure.worst_iip3_dbm(pin_dbm, tones[0:2], tones[2:4])}
 
 
-BENCHES = {"gain": gain, "s11": s11, "noise": noise, "settle": settle, "agc": agc, "agc_slow": agc_slow, "stability": stability, "taps": taps,
-           "startup": startup, "vce": vce, "iip3": iip3}
+BENCHES = {"gain": gain, "s11": s11, "noise": noise, "settle": settle, "agc": agc, "agc_slow": agc_slow, "level": level_mismatch,
+           "stability": stability, "taps": taps, "startup": startup, "vce": vce, "iip3": iip3}
 
 
 def main(argv):

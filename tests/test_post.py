@@ -1,0 +1,280 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from echtap import measure, post
+
+CASES = Path(__file__).parent / "cases"
+VCE_NETS = post.vce_columns()
+
+
+def run_post(folder, bench, monkeypatch, capsys, temp=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if temp is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
+    code = post.main([bench])
+    out = capsys.readouterr().out
+    return code, {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+def write_table(path, names, columns):
+    rows = [" " + " ".join(names)]
+    rows += [" " + " ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def level_record(time, level_dbm, carrier):
+    peak = np.sqrt(2 * 100 * 1e-3 * 10 ** (np.asarray(level_dbm) / 10))
+    return peak * np.sin(2 * np.pi * carrier * time)
+
+
+def write_loop_record(folder, name, level_dbm_of_time, stop=2e-6, step=0.8e-6, carrier=0.9e9, vce=None):
+    """A loop bench's record: output carrier with the given level, marker at the step, and the
+    signal path's nets (each at a flat 0.5 V unless vce gives a net's waveform)."""
+    time = np.arange(0, stop, 1 / carrier / 24)
+    names = ["time", "vout", "mark", "v(carrier)"] + list(VCE_NETS)
+    columns = [time, level_record(time, level_dbm_of_time(time), carrier), (time >= step).astype(float),
+               np.full_like(time, carrier)]
+    for net in VCE_NETS:
+        columns.append(vce[net](time) if vce and net in vce else np.full_like(time, 0.5))
+    write_table(folder / name, names, columns)
+
+
+def decay_to(final_dbm, step=0.8e-6, start_dbm=6.0, tau=0.1e-6):
+    return lambda time: np.where(time < step, -10.0, final_dbm + (start_dbm - final_dbm) * np.exp(-np.clip(time - step, 0, None) / tau))
+
+
+# gain
+
+def write_gain(folder, ripple_by_frequency, outer_ripple=None):
+    """A law of -30 dB/V with a given ripple amplitude at each frequency; outer_ripple replaces the
+    ripple outside the central 18 dB."""
+    vctrl = np.round(np.arange(0.2, 1.2001, 0.02), 6)
+    rows = []
+    for v in vctrl:
+        for frequency in np.arange(0.8e9, 2.71e9, 0.1e9):
+            line = 14 - 30 * (v - 0.2) - frequency / 1e9
+            centre = 14 - 15 - frequency / 1e9
+            ripple = ripple_by_frequency.get(round(frequency / 1e8), 0.0)
+            if outer_ripple is not None and abs(line - centre) > 9:
+                ripple = outer_ripple
+            rows.append((frequency, line + ripple * math.cos(2 * math.pi * (v - 0.2) / 0.2), v))
+    write_table(folder / "gain.txt", ["frequency", "s21_db", "vctrl_v"], list(zip(*rows)))
+
+
+def test_gain_figures_of_a_known_law(tmp_path, monkeypatch, capsys):
+    write_gain(tmp_path, {})
+    code, printed = run_post(tmp_path, "gain", monkeypatch, capsys)
+    assert code == 0
+    assert printed["max_db"] == pytest.approx(14 - 2.7, abs=1e-3)
+    assert printed["min_db"] == pytest.approx(14 - 30 - 2.7, abs=1e-3)
+    assert printed["law_error_db"] < 1e-3
+    assert printed["slope_db_per_v"] == pytest.approx(-30, abs=1e-3)
+
+
+def test_gain_law_takes_the_worst_frequency_first_or_last(tmp_path, monkeypatch, capsys):
+    for ripples in ({8: 0.9, 19: 0.2, 27: 0.1}, {8: 0.1, 19: 0.2, 27: 0.9}, {8: 0.2, 19: 0.9, 27: 0.1}):
+        write_gain(tmp_path, ripples)
+        code, printed = run_post(tmp_path, "gain", monkeypatch, capsys)
+        assert code == 0
+        assert printed["law_error_db"] == pytest.approx(0.9, abs=0.05)
+
+
+def test_gain_law_is_judged_over_the_central_18_db_only(tmp_path, monkeypatch, capsys):
+    write_gain(tmp_path, {8: 0.2, 19: 0.2, 27: 0.2}, outer_ripple=1.2)
+    code, printed = run_post(tmp_path, "gain", monkeypatch, capsys)
+    assert code == 0
+    assert printed["law_error_db"] == pytest.approx(0.2, abs=0.05)
+
+
+# s11 and noise
+
+def test_s11_takes_the_highest_point_first_or_last(tmp_path, monkeypatch, capsys):
+    frequency = np.linspace(0.8e9, 2.7e9, 39)
+    for worst in (0, -1):
+        s11 = np.full(39, -25.0)
+        s11[worst] = -12.5
+        write_table(tmp_path / "s11.txt", ["frequency", "s11_db"], [frequency, s11])
+        code, printed = run_post(tmp_path, "s11", monkeypatch, capsys)
+        assert code == 0 and printed["max_db"] == pytest.approx(-12.5)
+
+
+def test_noise_figure_uses_the_corner_temperature(tmp_path, monkeypatch, capsys):
+    k, r = measure.BOLTZMANN, 100.0
+    for temp in (-40, 85):
+        # the amplifier adds as much noise as a 290 K source: 3.01 dB at any source temperature
+        density = math.sqrt(4 * k * (temp + 273.15) * r + 4 * k * measure.T0 * r)
+        write_table(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"], [[1.9e9, 1.9e9], [density, density]])
+        code, printed = run_post(tmp_path, "noise", monkeypatch, capsys, temp=temp)
+        assert code == 0 and printed["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
+
+
+def test_noise_refuses_an_unknown_temperature(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"], [[1.9e9, 1.9e9], [2e-9, 2e-9]])
+    code, _ = run_post(tmp_path, "noise", monkeypatch, capsys)
+    assert code == 1
+
+
+# loop benches
+
+def test_agc_reads_the_settled_level_at_the_end(tmp_path, monkeypatch, capsys):
+    # far below the setpoint for the first 100 ns, then 0.3 dB low to the end
+    write_loop_record(tmp_path, "agc.txt", lambda t: np.where(t < 0.1e-6, -30.0, -10.3))
+    code, printed = run_post(tmp_path, "agc", monkeypatch, capsys)
+    assert code == 0
+    assert printed["level_error_db"] == pytest.approx(0.3, abs=0.02)
+    assert printed["error_db"] == pytest.approx(-0.3, abs=0.02)
+
+
+def test_agc_fails_while_the_level_still_drifts(tmp_path, monkeypatch, capsys):
+    # 0.5 dB/us still moving at the end: 0.1 dB across the 200 ns window is the limit
+    write_loop_record(tmp_path, "agc.txt", lambda t: -10.5 + 0.5e6 * (t - 1e-6))
+    code, _ = run_post(tmp_path, "agc", monkeypatch, capsys)
+    assert code == 1
+
+
+def test_agc_slow_level_and_switch_step(tmp_path, monkeypatch, capsys):
+    # levelled at -10.1 dBm, kicked 0.6 dB up when fast falls at the marker, back within 0.2 us
+    kick = lambda t: -10.1 + 0.6 * np.exp(-np.clip(t - 0.8e-6, 0, None) / 0.05e-6) * (t >= 0.8e-6)
+    write_loop_record(tmp_path, "agc_slow.txt", kick)
+    code, printed = run_post(tmp_path, "agc_slow", monkeypatch, capsys)
+    assert code == 0
+    assert printed["level_error_db"] == pytest.approx(0.1, abs=0.02)
+    assert printed["switch_step_db"] == pytest.approx(0.6, abs=0.05)
+
+
+def test_level_error_keeps_its_sign(tmp_path, monkeypatch, capsys):
+    for final in (-10.7, -9.6):
+        write_loop_record(tmp_path, "level.txt", decay_to(final))
+        code, printed = run_post(tmp_path, "level", monkeypatch, capsys)
+        assert code == 0 and printed["error_db"] == pytest.approx(final + 10, abs=0.02)
+
+
+def test_settle_of_a_known_record(tmp_path, monkeypatch, capsys):
+    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0))
+    code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
+    assert code == 0
+    assert printed["time_us"] == pytest.approx(0.1 * math.log(16.0), abs=0.01)
+    assert printed["final_dbm"] == pytest.approx(-10.0, abs=0.05)
+
+
+def test_settle_fails_when_the_loop_never_levels(tmp_path, monkeypatch, capsys):
+    write_loop_record(tmp_path, "settle.txt", decay_to(-6.0))
+    code, _ = run_post(tmp_path, "settle", monkeypatch, capsys)
+    assert code == 1
+
+
+def test_level_refuses_a_record_with_two_carriers(tmp_path, monkeypatch, capsys):
+    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0))
+    text = (tmp_path / "settle.txt").read_text().splitlines()
+    words = text[-1].split()
+    words[3] = "1.900000000000e+09"
+    text[-1] = " " + " ".join(words)
+    (tmp_path / "settle.txt").write_text("\n".join(text) + "\n")
+    code, _ = run_post(tmp_path, "settle", monkeypatch, capsys)
+    assert code == 1
+
+
+def test_signal_path_vce_takes_the_highest_device_first_or_last(tmp_path, monkeypatch, capsys):
+    # the first pair's emitter dips to 0.1 V for one moment (Vce 1.45 V), or the follower's
+    # emitter to 0.35 V (Vce 1.45 V) with the supply at 1.8 V; every other device sits lower
+    dip = lambda low: (lambda t: np.where(np.abs(t - 1.2e-6) < 2e-9, low, 0.5))
+    supply = lambda t: np.full_like(t, 1.8)
+    loads = lambda t: np.full_like(t, 1.55)
+    for case in ({"v(xdut.tail1)": dip(0.1)}, {"v(outn)": dip(0.35)}):
+        nets = {"v(vdd)": supply, "v(xdut.vgap)": loads, "v(xdut.vgan)": loads, "v(outp)": lambda t: np.full_like(t, 0.75),
+                "v(outn)": lambda t: np.full_like(t, 0.75)} | case
+        write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), vce=nets)
+        code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
+        assert code == 0 and printed["vce_max_v"] == pytest.approx(1.45, abs=1e-6)
+
+
+def test_stability_overshoot_of_a_known_ring(tmp_path, monkeypatch, capsys):
+    # +2 dB at the step, back to -10 dBm with a 10 % swing past it
+    ring = lambda t: np.where(t < 0.8e-6, -10.0, -10.0 + 2.0 * np.exp(-np.clip(t - 0.8e-6, 0, None) / 0.04e-6)
+                              * np.cos(2 * np.pi * np.clip(t - 0.8e-6, 0, None) / 0.4e-6))
+    write_loop_record(tmp_path, "stability.txt", ring)
+    code, printed = run_post(tmp_path, "stability", monkeypatch, capsys)
+    t = np.linspace(0, 1.2e-6, 20001)
+    expected = 100 * np.max(-np.exp(-t / 0.04e-6) * np.cos(2 * np.pi * t / 0.4e-6))
+    assert code == 0 and printed["overshoot_pct"] == pytest.approx(expected, rel=0.05)
+
+
+# taps and start-up
+
+def test_taps_margin_on_either_side(tmp_path, monkeypatch, capsys):
+    vctrl = np.linspace(0.1, 1.3, 481)
+    for centres, margin in (([0.30, 0.50, 0.70, 0.90, 1.10], 0.2), ([0.24, 0.44, 0.64, 0.84, 1.04], 0.14),
+                            ([0.36, 0.56, 0.76, 0.96, 1.16], 0.14)):
+        tails = [1e-3 * np.exp(-((vctrl - c) / 0.1) ** 2) for c in centres]
+        write_table(tmp_path / "taps.txt", ["v(vctrl)", "tail1", "tail2", "tail3", "tail4", "tail5"], [vctrl] + tails)
+        code, printed = run_post(tmp_path, "taps", monkeypatch, capsys)
+        assert code == 0 and printed["end_margin_mv"] == pytest.approx(1e3 * margin, abs=1.0)
+
+
+def test_startup_is_timed_from_the_marker(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 4e-6, 4001)
+    drop = np.where(time < 1e-6, 0.0, 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 0.1e-6))
+    write_table(tmp_path / "startup.txt", ["time", "drop", "mark"], [time, drop, (time >= 1e-6).astype(float)])
+    code, printed = run_post(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0 and printed["time_us"] == pytest.approx(0.1 * math.log(20), abs=0.005)
+
+
+# vce and iip3
+
+def test_vce_bench_reads_collector_to_emitter(tmp_path, monkeypatch, capsys):
+    # xq3 in the case has its emitter on ground and its base at o, so it reaches 1.8 V from
+    # collector to emitter but only 1.5 V from collector to base
+    shutil.copy(CASES / "two_npn.spice", tmp_path / "run.sp")
+    shutil.copy(CASES / "two_npn.raw", tmp_path / "vce.raw")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    code, printed = run_post(tmp_path, "vce", monkeypatch, capsys)
+    assert code == 0 and printed["max_v"] == pytest.approx(1.8)
+
+
+def test_highest_vce_over_devices_in_both_orders():
+    data = {"c": [1.8, 1.8, 1.8], "e1": [0.6, 0.3, 0.5], "e2": [0.5, 0.5, 0.5], "b": [1.0, 1.0, 1.0]}
+    devices = [("q1", ["c", "b", "e1"]), ("q2", ["c", "b", "e2"])]
+    assert measure.highest_vce(data, devices) == (pytest.approx(1.5), "q1")
+    assert measure.highest_vce(data, devices[::-1]) == (pytest.approx(1.5), "q1")
+    data["e2"] = [0.5, 0.5, 0.2]
+    assert measure.highest_vce(data, devices) == (pytest.approx(1.6), "q2")
+    with pytest.raises(measure.MeasureError):
+        measure.highest_vce(data, [])
+
+
+def write_two_tone(folder, lower_im3, upper_im3, pin_dbm=-15.0):
+    f1, f2 = 2.70e9, 2.71e9
+    time = np.linspace(0, 140e-9, 280001)
+    vout = 0.1 * (np.sin(2 * np.pi * f1 * time) + np.sin(2 * np.pi * f2 * time))
+    vout += lower_im3 * np.sin(2 * np.pi * (2 * f1 - f2) * time) + upper_im3 * np.sin(2 * np.pi * (2 * f2 - f1) * time)
+    write_table(folder / "iip3.txt", ["time", "vout", "pin_dbm"], [time, vout, np.full_like(time, pin_dbm)])
+
+
+def test_iip3_takes_the_worse_product_on_either_side(tmp_path, monkeypatch, capsys):
+    # IM3 40 dB below the tone gives an intercept 20 dB above the input tone
+    for lower, upper in ((1e-3, 1e-4), (1e-4, 1e-3)):
+        write_two_tone(tmp_path, lower, upper)
+        code, printed = run_post(tmp_path, "iip3", monkeypatch, capsys)
+        assert code == 0 and printed["min_gain_dbm"] == pytest.approx(-15.0 + 20.0, abs=0.05)
+
+
+# broken inputs
+
+def test_every_post_fails_on_an_empty_run_folder(tmp_path, monkeypatch, capsys):
+    for bench in post.BENCHES:
+        assert run_post(tmp_path, bench, monkeypatch, capsys, temp=27)[0] == 1
+    assert post.main(["nobench"]) == 2
+
+
+def test_loop_post_fails_without_the_signal_path_nets(tmp_path, monkeypatch, capsys):
+    write_loop_record(tmp_path, "agc.txt", decay_to(-10.0))
+    text = (tmp_path / "agc.txt").read_text().splitlines()
+    keep = len(["time", "vout", "mark", "v(carrier)"])
+    (tmp_path / "agc.txt").write_text("\n".join(" " + " ".join(line.split()[:keep]) for line in text) + "\n")
+    assert run_post(tmp_path, "agc", monkeypatch, capsys)[0] == 1
