@@ -1,13 +1,37 @@
 Echtap gain against vctrl, open loop
-.include spice/echtap.spice
-.include benches/fixture.inc
-.param vset_v=0.1 agc_from_v=0 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
+* The chain without its integrator: vctrl is the bench's own source, and with agc_en low the
+* integrator's output stage is off, so it cannot move the gain. Leaving it out halves the time of
+* each of the 51 operating points. The detector stays as the buffer's load.
+.param vset_v=0.1
 
 vsupply vdd 0 {vdd}
+iiref vdd iref dc 20u
+vvset vset_drive 0 dc {vset_v}
+rvset vset_drive vset 1k
 vvctrl vctrl_drive 0 dc 0.2
 rvctrl vctrl_drive vctrl 100
+
+* 100 ohm differential input port, AC-coupled as the driver does
 vsp srcp 0 dc 0 ac 0.5
 vsn srcn 0 dc 0 ac 0.5 180
+rsp srcp xinp 50
+rsn srcn xinn 50
+cinp xinp inp 100p
+cinn xinn inn 100p
+
+xattenuator inp inn t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n vcm 0 attenuator
+xgm t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n tail1 tail2 tail3 tail4 tail5 vgap vgan vcm ib_vcm vdd 0 gm_array
+xbuffer vgap vgan outp outn ib_buf vdd 0 buffer
+xexpgen vctrl iref tail1 tail2 tail3 tail4 tail5 ib_buf ib_det ib_int ib_vcm vdd 0 expgen
+xdetector outp outn vset detp detn ib_det vdd 0 detector
+
+* converter: 100 ohm differential, 0.5 pF per side
+rload outp outn 100
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* the integrator's bias input, about 0.6 V at its 10 uA
+rib ib_int 0 60k
 
 .control
 set wr_singlescale
