@@ -110,18 +110,78 @@ C {lab_pin.sym} 180 1100 0 0 {name=l50 lab=ibias}
 C {lab_pin.sym} 220 1130 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 220 1100 0 0 {name=l52 lab=vss}
 T {10 uA PTAT in} 240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1100 0 0 {name=MVS w=10u l=1u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1100 0 0 {name=MVS w=10u l=1u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 1070 0 0 {name=l53 lab=vcm}
 C {lab_pin.sym} 680 1100 0 0 {name=l54 lab=ibias}
 C {lab_pin.sym} 720 1130 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 720 1100 0 0 {name=l56 lab=vss}
-T {m=40: 0.41 mA, so the driver's coupling caps charge in 0.2 us} 740 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RVCM w=6e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {m=20: 0.2 mA} 740 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RVCM w=6e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1200 1130 0 0 {name=l58 lab=vcm}
-T {1.1 kohm: 0.46 V below vdd at 27 C} 1220 1040 0 0 0.2 0.2 {}
+T {2.2 kohm: 0.46 V below vdd at 27 C} 1220 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CVCM model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1070 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1700 1130 0 0 {name=l60 lab=vcm}
 T {5 pF to vdd: vcm quiet at RF} 1720 1040 0 0 0.2 0.2 {}
+T {start-up pull-up for vcm} 200 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1500 0 0 {name=RB w=1e-6 l=117e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1470 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 200 1530 0 0 {name=l66 lab=vb}
+T {30.6 kohm: threshold 0.61 V below vdd, 0.15 V under vcm} 220 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MVB w=10u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 1470 0 0 {name=l67 lab=vb}
+C {lab_pin.sym} 680 1500 0 0 {name=l68 lab=ibias}
+C {lab_pin.sym} 720 1530 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 720 1500 0 0 {name=l70 lab=vss}
+T {20 uA} 740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=MVT w=10u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 1470 0 0 {name=l71 lab=ct}
+C {lab_pin.sym} 1180 1500 0 0 {name=l72 lab=ibias}
+C {lab_pin.sym} 1220 1530 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 1220 1500 0 0 {name=l74 lab=vss}
+T {20 uA tail} 1240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1500 0 0 {name=M1 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1720 1470 0 0 {name=l75 lab=dp}
+C {lab_pin.sym} 1680 1500 0 0 {name=l76 lab=vcm}
+C {lab_pin.sym} 1720 1530 0 0 {name=l77 lab=ct}
+C {lab_pin.sym} 1720 1500 0 0 {name=l78 lab=vss}
+T {compares vcm with vb} 1740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1500 0 0 {name=M2 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2220 1470 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 2180 1500 0 0 {name=l80 lab=vb}
+C {lab_pin.sym} 2220 1530 0 0 {name=l81 lab=ct}
+C {lab_pin.sym} 2220 1500 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MP1 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.96p ad=0.96p ps=4.96u pd=4.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1830 0 0 {name=l83 lab=dp}
+C {lab_pin.sym} 180 1800 0 0 {name=l84 lab=dp}
+C {lab_pin.sym} 220 1770 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 220 1800 0 0 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1800 0 0 {name=MP2 w=2u l=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X as=0.96p ad=0.96p ps=4.96u pd=4.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 1830 0 0 {name=l87 lab=g}
+C {lab_pin.sym} 680 1800 0 0 {name=l88 lab=dp}
+C {lab_pin.sym} 720 1770 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 720 1800 0 0 {name=l90 lab=vdd}
+T {8:1, lifts g to vdd once vcm is up} 740 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RG w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1770 0 0 {name=l91 lab=g}
+C {lab_pin.sym} 1200 1830 0 0 {name=l92 lab=vss}
+T {50 kohm: pull-up on by default} 1220 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 1800 0 0 {name=CG model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 1770 0 0 {name=l93 lab=g}
+C {lab_pin.sym} 1700 1830 0 0 {name=l94 lab=vss}
+T {7 pF holds g low against the pull-up's Cgs while vdd ramps} 1720 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1800 0 0 {name=MPS w=5u l=0.5u ng=1 m=240 model=sg13_hv_pmos spiceprefix=X as=2.4p ad=2.4p ps=10.96u pd=10.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2220 1830 0 0 {name=l95 lab=vcm}
+C {lab_pin.sym} 2180 1800 0 0 {name=l96 lab=g}
+C {lab_pin.sym} 2220 1770 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 2220 1800 0 0 {name=l98 lab=vdd}
+T {m=240: several mA into the coupling caps at 1 V of supply, off in operation} 2240 1740 0 0 0.2 0.2 {}
