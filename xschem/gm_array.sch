@@ -67,13 +67,13 @@ C {lab_pin.sym} 1920 270 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 1880 300 0 0 {name=l30 lab=t4n}
 C {lab_pin.sym} 1920 330 0 0 {name=l31 lab=tail4}
 C {lab_pin.sym} 1920 300 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2200 300 0 0 {name=Q5P model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 2200 300 0 0 {name=Q5P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2220 270 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 2180 300 0 0 {name=l34 lab=t5p}
 C {lab_pin.sym} 2220 330 0 0 {name=l35 lab=tail5}
 C {lab_pin.sym} 2220 300 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2400 300 0 0 {name=Q5N model=npn13G2 spiceprefix=X Nx=4}
-T {Nx=4: RE 7.1 ohm widens the last step by about 1 dB, and less Cbc on the load} 2240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 300 0 0 {name=Q5N model=npn13G2 spiceprefix=X Nx=3}
+T {Nx=3: RE 9.5 ohm widens the last step by about 1.5 dB for range at 2.7 GHz, and less Cbc on the load} 2240 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 270 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 2380 300 0 0 {name=l38 lab=t5n}
 C {lab_pin.sym} 2420 330 0 0 {name=l39 lab=tail5}
@@ -88,11 +88,11 @@ C {lab_pin.sym} 1700 670 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 1700 730 0 0 {name=l64 lab=t1n}
 T {bottom plates on the taps} 1720 640 0 0 0.2 0.2 {}
 T {shared load} 200 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=RLP w=6e-6 l=5.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=RLP w=6e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 670 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 200 730 0 0 {name=l42 lab=outp}
-T {RL 233 ohm, w=6u for 1.25 mA} 220 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 700 0 0 {name=RLN w=6e-6 l=5.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL 250 ohm, w=6u for 1.25 mA} 220 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 700 0 0 {name=RLN w=6e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 670 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 700 730 0 0 {name=l44 lab=outn}
 C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=COP model=cparasitic C=40f spiceprefix=X}
