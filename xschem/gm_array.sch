@@ -126,10 +126,10 @@ C {lab_pin.sym} 1700 1070 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1700 1130 0 0 {name=l60 lab=vcm}
 T {5 pF to vdd: vcm quiet at RF} 1720 1040 0 0 0.2 0.2 {}
 T {start-up pull-up for vcm} 200 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1500 0 0 {name=RB w=1e-6 l=117e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1500 0 0 {name=RB w=1e-6 l=99e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1470 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 200 1530 0 0 {name=l66 lab=vb}
-T {30.6 kohm: threshold 0.61 V below vdd, 0.15 V under vcm} 220 1440 0 0 0.2 0.2 {}
+T {26 kohm: reference 0.52 V below vdd, 60 mV under vcm} 220 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MVB w=10u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 1470 0 0 {name=l67 lab=vb}
@@ -174,10 +174,10 @@ C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RG w=0.5e-6 l=95e-6 model=rppd body=v
 C {lab_pin.sym} 1200 1770 0 0 {name=l91 lab=g}
 C {lab_pin.sym} 1200 1830 0 0 {name=l92 lab=vss}
 T {50 kohm: pull-up on by default} 1220 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 1800 0 0 {name=CG model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 1800 0 0 {name=CG model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1770 0 0 {name=l93 lab=g}
 C {lab_pin.sym} 1700 1830 0 0 {name=l94 lab=vss}
-T {7 pF holds g low against the pull-up's Cgs while vdd ramps} 1720 1740 0 0 0.2 0.2 {}
+T {12 pF holds g low against the pull-up's Cgs while vdd ramps} 1720 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1800 0 0 {name=MPS w=5u l=0.5u ng=1 m=240 model=sg13_hv_pmos spiceprefix=X as=2.4p ad=2.4p ps=10.96u pd=10.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2220 1830 0 0 {name=l95 lab=vcm}
