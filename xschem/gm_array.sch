@@ -151,6 +151,8 @@ C {lab_pin.sym} 1680 1500 0 0 {name=l76 lab=vcm}
 C {lab_pin.sym} 1720 1530 0 0 {name=l77 lab=ct}
 C {lab_pin.sym} 1720 1500 0 0 {name=l78 lab=vss}
 T {compares vcm with vb} 1740 1440 0 0 0.2 0.2 {}
+T {matched to M1} 2240 1440 0 0 0.2 0.2 {}
+T {diode for MP2, 20 uA at most} 240 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1500 0 0 {name=M2 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2220 1470 0 0 {name=l79 lab=vdd}
