@@ -17,7 +17,7 @@ set noaskquit
 let freq = 2.7e9
 let omega = 2 * pi * freq
 
-* input levels in dBm into 100 ohm; the first one sets the small-signal gain
+* input levels in dBm into 100 ohm, the first for the small-signal gain
 let levels = vector(11)
 let levels[0] = -40
 let k = 1

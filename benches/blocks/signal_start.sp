@@ -39,7 +39,7 @@ Cln outn 0 0.5p
 .control
 set noaskquit
 save vdd vgap vgan outp outn tail1 tail2 tail3 tail4 tail5 vcm
-* case 1: 100 pF and a 0.1 us ramp; case 2: 1 nF and a 1 us ramp
+* case 1 with 100 pF and a 0.1 us ramp, case 2 with 1 nF and a 1 us ramp
 foreach case 1 2
   if $case = 2
     alterparam tramp = 1u
