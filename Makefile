@@ -12,8 +12,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := attenuator gm_array expgen buffer detector integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
+COMMA := ,
 
-.PHONY: all netlist venv sim test pytest signoff iip3 level-mismatch crossings results clean
+.PHONY: all netlist venv sim test pytest signoff iip3 level-mismatch blocks crossings results clean
 
 all: netlist venv
 
@@ -59,11 +60,15 @@ level-mismatch: netlist venv
 	signoff sim signoff/echtap.toml level --samples 30 --out build/level-mismatch > build/level-mismatch.log 2>&1; \
 		status=$$?; cat build/level-mismatch.log; exit $$status
 
-# each block's shortest bench at the crossings of the specification's ranges
-CROSSING_BENCHES := blk_signal blk_signal_start blk_expgen blk_expgen_start blk_expgen_loop blk_detector integrator
-crossings: netlist venv
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --out build/crossings > build/crossings.log 2>&1; \
-		status=$$?; cat build/crossings.log; exit $$status
+# block benches at the sign-off corners, and each block's shortest bench at the crossings of the
+# specification's ranges
+BLOCK_BENCHES := blk_signal blk_signal_noise signal_start blk_expgen blk_expgen_start blk_expgen_step \
+	blk_detector balance integrator
+CROSSING_BENCHES := blk_signal signal_start blk_expgen blk_expgen_start blk_detector integrator
+blocks crossings: netlist venv
+	signoff sim benches/blocks.toml $(if $(filter blocks,$@),$(BLOCK_BENCHES) --corner tt$(COMMA)slow_cold$(COMMA)fast_hot,$(CROSSING_BENCHES) \
+		--corner ss_hot$(COMMA)ff_cold_low$(COMMA)passives_wcs$(COMMA)passives_bcs) --out build/$@ > build/$@.log 2>&1; \
+		status=$$?; cat build/$@.log; exit $$status
 
 # README results table from the last signoff run
 results: venv

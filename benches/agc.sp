@@ -1,8 +1,8 @@
 Echtap levelling from power-up, -12 dBm at 1.9 GHz, setpoint -10 dBm
 .include spice/echtap.spice
 .include benches/fixture.inc
-* SPICE's usual relative tolerance: the sign-off's 1e-4 costs half again the run time here, and
-* the settled level agrees within 0.005 dB (level bench at tt)
+* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
+* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
 .option reltol=1e-3
 * agc_en follows the supply ramp
 .param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=0.1u fast_v={vdd} slow_from_s=1
@@ -19,7 +19,7 @@ vcarrier carrier 0 dc {f0}
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl) v(vdd)
 .save v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
-tran 25p 1.5u 0 25p uic
+tran 33p 1.5u 0 33p uic
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

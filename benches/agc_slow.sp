@@ -1,8 +1,8 @@
 Echtap tracking in slow mode after fast acquisition, -12 dBm at 900 MHz, setpoint -10 dBm
 .include spice/echtap.spice
 .include benches/fixture.inc
-* SPICE's usual relative tolerance: the sign-off's 1e-4 costs half again the run time here, and
-* the settled level agrees within 0.005 dB (level bench at tt)
+* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
+* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
 .option reltol=1e-3
 * The carrier is on from the start and the fast loop acquires from its floor; fast falls at
 * 1 us, once the fast loop has levelled at every corner, and the slow loop then holds the level.
@@ -19,7 +19,7 @@ vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
-tran 50p 3.6u 0 50p
+tran 70p 3.6u 0 70p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

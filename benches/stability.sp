@@ -1,8 +1,8 @@
 Echtap fast-mode loop stability, +2 dB input step at the setpoint
 .include spice/echtap.spice
 .include benches/fixture.inc
-* SPICE's usual relative tolerance: the sign-off's 1e-4 costs half again the run time here, and
-* the settled level agrees within 0.005 dB (level bench at tt)
+* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
+* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
 .option reltol=1e-3
 .param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
 * The operating point has no carrier, so the integrator starts on its rail. The step waits
@@ -22,7 +22,7 @@ vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
-tran 50p 2.1u 0 50p
+tran 70p 2.1u 0 70p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
