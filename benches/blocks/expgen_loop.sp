@@ -45,6 +45,7 @@ foreach vc 0.2 0.7 1.2
     let t = h/(1 - h)
     let gain = mag(t)
     let low = gain[0]
+    let high = gain[length(gain) - 1]
     let phase = 180/pi*cph(t)
     if low > 1
       meas ac unity when gain=1 fall=last
@@ -60,6 +61,10 @@ foreach vc 0.2 0.7 1.2
       end
     else
       echo "vctrl $vc, $node: dc loop gain $&low, no crossover"
+    end
+    if high > 1
+      echo "vctrl $vc, $node: loop gain still above one at 1 GHz"
+      let margin = -180
     end
   end
   destroy
