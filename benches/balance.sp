@@ -38,13 +38,13 @@ xint detp detn vctrl fast agc_en ibi vdd 0 integrator
 
 .control
 save v(vctrl)
-tran 50p 2000n 0 50p
+tran 50p 1100n 0 50p
 
 * a failed measure keeps its old value
 let early = -1
 let late = -1
-meas tran early avg v(vctrl) from=1800n to=1900n
-meas tran late avg v(vctrl) from=1900n to=2000n
+meas tran early avg v(vctrl) from=900n to=1000n
+meas tran late avg v(vctrl) from=1000n to=1100n
 
 * level in dB from the gain stage's law, valid inside its 12 dB
 let limit = 11 / slope_db

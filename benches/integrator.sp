@@ -25,7 +25,7 @@ xint detp detn vctrl fast agc_en ib vdd 0 integrator
 * Start the operating point near the balanced loop. From zero, Newton steps through states with
 * the pair saturated, and the npn self-heating node returns NaN at some corners.
 .nodeset v(vctrl)=0.6 v(fb)=0.6 v(mid)=0.6 v(detn)={vin} v(xint.x)={vdd-0.9} v(xint.mir)={vdd-0.8}
-+ v(xint.tail)=0.35 v(xint.dlow)={vdd-0.05} v(xint.z)=0.6 v(xint.clamp)=0 v(xint.ksrc)=0 v(xint.tfast)=0.01
++ v(xint.tail)=0.35 v(xint.dlow)={vdd-0.05} v(xint.z)=0.6 v(xint.clamp)=0 v(xint.ksrc)=0 v(xint.tsw)=0.33 v(xint.gf)=0.6
 
 * reference for the Miller capacitance at this corner
 vcref cref 0 dc 0 ac 1
@@ -85,7 +85,7 @@ echo "slew_slow_down_ua = $&slow_down"
 * Windup holds detn about 50 mV from detp with vctrl at a rail, and the release sets a target inside the range.
 * The level shift lifts detn with vctrl, so the floor cases come before the top ones to keep the pair out of saturation.
 alter vfast pwl = [ 0 $vsupply 4.5u $vsupply 4.502u 0 8u 0 8.002u $vsupply 20u $vsupply ]
-alter vsh pwl = [ 0 0.69 0.1u 0.69 0.101u 1.04 1u 1.04 1.001u 1.19 3u 1.19 3.001u 1.04 4u 1.04 4.001u 1.19 6u 1.19 6.001u 1.04 8u 1.04 8.001u -0.11 9u -0.11 9.001u -0.6 11u -0.6 11.001u -0.3 20u -0.3 ]
+alter vsh pwl = [ 0 0.69 0.1u 0.69 0.101u 1.04 1u 1.04 1.001u 1.19 3u 1.19 3.001u 1.04 4u 1.04 4.001u 1.19 6u 1.19 6.001u 1.04 8u 1.04 8.001u -0.11 9u -0.11 9.001u -0.6 11u -0.6 11.001u 0.09 20u 0.09 ]
 tran 1n 12u 0 2n
 meas tran vlow find v(vctrl) at=0.99u
 meas tran vhigh find v(vctrl) at=8.99u

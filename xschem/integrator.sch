@@ -20,145 +20,259 @@ C {lab_pin.sym} 220 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
 T {10 uA PTAT in five units} 240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MTS model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=tail}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=tsw}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
 T {slow tail 2 uA} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MTF model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=9 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tfast}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ibias}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tsw}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=gf}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {fast adds 18 uA: 20 uA, ratio 10} 640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MSF model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 -30 0 0 {name=l13 lab=tail}
-C {lab_pin.sym} 780 0 0 0 {name=l14 lab=fast}
-C {lab_pin.sym} 820 30 0 0 {name=l15 lab=tfast}
-C {lab_pin.sym} 820 0 0 0 {name=l16 lab=vss}
-T {fast switch} 840 -60 0 0 0.2 0.2 {}
+T {fast adds 18 uA: 20 uA, ratio 10. Switched at its gate, so no channel charge reaches the tail} 640 -60 0 0 0.2 0.2 {}
 T {input pair, undegenerated: gm and slew both follow the tail} 200 180 0 0 0.2 0.2 {}
-T {twelve units a side: the kit spreads Is by 10 % per instance} 240 240 0 0 0.2 0.2 {}
+T {24 units a side: the kit spreads Is by 10 % per instance, and the pair's offset sets the level} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=QP0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 270 0 0 {name=l1001 lab=x}
-C {lab_pin.sym} 180 300 0 0 {name=l1002 lab=detp}
-C {lab_pin.sym} 220 330 0 0 {name=l1003 lab=tail}
-C {lab_pin.sym} 220 300 0 0 {name=l1004 lab=vss}
+C {lab_pin.sym} 220 270 0 0 {name=l3001 lab=x}
+C {lab_pin.sym} 180 300 0 0 {name=l3002 lab=detp}
+C {lab_pin.sym} 220 330 0 0 {name=l3003 lab=tail}
+C {lab_pin.sym} 220 300 0 0 {name=l3004 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 270 0 0 {name=l1005 lab=x}
-C {lab_pin.sym} 380 300 0 0 {name=l1006 lab=detp}
-C {lab_pin.sym} 420 330 0 0 {name=l1007 lab=tail}
-C {lab_pin.sym} 420 300 0 0 {name=l1008 lab=vss}
+C {lab_pin.sym} 420 270 0 0 {name=l3005 lab=x}
+C {lab_pin.sym} 380 300 0 0 {name=l3006 lab=detp}
+C {lab_pin.sym} 420 330 0 0 {name=l3007 lab=tail}
+C {lab_pin.sym} 420 300 0 0 {name=l3008 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 300 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 270 0 0 {name=l1009 lab=x}
-C {lab_pin.sym} 580 300 0 0 {name=l1010 lab=detp}
-C {lab_pin.sym} 620 330 0 0 {name=l1011 lab=tail}
-C {lab_pin.sym} 620 300 0 0 {name=l1012 lab=vss}
+C {lab_pin.sym} 620 270 0 0 {name=l3009 lab=x}
+C {lab_pin.sym} 580 300 0 0 {name=l3010 lab=detp}
+C {lab_pin.sym} 620 330 0 0 {name=l3011 lab=tail}
+C {lab_pin.sym} 620 300 0 0 {name=l3012 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 300 0 0 {name=QP3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 270 0 0 {name=l1013 lab=x}
-C {lab_pin.sym} 780 300 0 0 {name=l1014 lab=detp}
-C {lab_pin.sym} 820 330 0 0 {name=l1015 lab=tail}
-C {lab_pin.sym} 820 300 0 0 {name=l1016 lab=vss}
+C {lab_pin.sym} 820 270 0 0 {name=l3013 lab=x}
+C {lab_pin.sym} 780 300 0 0 {name=l3014 lab=detp}
+C {lab_pin.sym} 820 330 0 0 {name=l3015 lab=tail}
+C {lab_pin.sym} 820 300 0 0 {name=l3016 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1000 300 0 0 {name=QP4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 270 0 0 {name=l1017 lab=x}
-C {lab_pin.sym} 980 300 0 0 {name=l1018 lab=detp}
-C {lab_pin.sym} 1020 330 0 0 {name=l1019 lab=tail}
-C {lab_pin.sym} 1020 300 0 0 {name=l1020 lab=vss}
+C {lab_pin.sym} 1020 270 0 0 {name=l3017 lab=x}
+C {lab_pin.sym} 980 300 0 0 {name=l3018 lab=detp}
+C {lab_pin.sym} 1020 330 0 0 {name=l3019 lab=tail}
+C {lab_pin.sym} 1020 300 0 0 {name=l3020 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1200 300 0 0 {name=QP5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 270 0 0 {name=l1021 lab=x}
-C {lab_pin.sym} 1180 300 0 0 {name=l1022 lab=detp}
-C {lab_pin.sym} 1220 330 0 0 {name=l1023 lab=tail}
-C {lab_pin.sym} 1220 300 0 0 {name=l1024 lab=vss}
+C {lab_pin.sym} 1220 270 0 0 {name=l3021 lab=x}
+C {lab_pin.sym} 1180 300 0 0 {name=l3022 lab=detp}
+C {lab_pin.sym} 1220 330 0 0 {name=l3023 lab=tail}
+C {lab_pin.sym} 1220 300 0 0 {name=l3024 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=QP6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 270 0 0 {name=l1025 lab=x}
-C {lab_pin.sym} 1380 300 0 0 {name=l1026 lab=detp}
-C {lab_pin.sym} 1420 330 0 0 {name=l1027 lab=tail}
-C {lab_pin.sym} 1420 300 0 0 {name=l1028 lab=vss}
+C {lab_pin.sym} 1420 270 0 0 {name=l3025 lab=x}
+C {lab_pin.sym} 1380 300 0 0 {name=l3026 lab=detp}
+C {lab_pin.sym} 1420 330 0 0 {name=l3027 lab=tail}
+C {lab_pin.sym} 1420 300 0 0 {name=l3028 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 300 0 0 {name=QP7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 270 0 0 {name=l1029 lab=x}
-C {lab_pin.sym} 1580 300 0 0 {name=l1030 lab=detp}
-C {lab_pin.sym} 1620 330 0 0 {name=l1031 lab=tail}
-C {lab_pin.sym} 1620 300 0 0 {name=l1032 lab=vss}
+C {lab_pin.sym} 1620 270 0 0 {name=l3029 lab=x}
+C {lab_pin.sym} 1580 300 0 0 {name=l3030 lab=detp}
+C {lab_pin.sym} 1620 330 0 0 {name=l3031 lab=tail}
+C {lab_pin.sym} 1620 300 0 0 {name=l3032 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 300 0 0 {name=QP8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 270 0 0 {name=l1033 lab=x}
-C {lab_pin.sym} 1780 300 0 0 {name=l1034 lab=detp}
-C {lab_pin.sym} 1820 330 0 0 {name=l1035 lab=tail}
-C {lab_pin.sym} 1820 300 0 0 {name=l1036 lab=vss}
+C {lab_pin.sym} 1820 270 0 0 {name=l3033 lab=x}
+C {lab_pin.sym} 1780 300 0 0 {name=l3034 lab=detp}
+C {lab_pin.sym} 1820 330 0 0 {name=l3035 lab=tail}
+C {lab_pin.sym} 1820 300 0 0 {name=l3036 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2000 300 0 0 {name=QP9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 270 0 0 {name=l1037 lab=x}
-C {lab_pin.sym} 1980 300 0 0 {name=l1038 lab=detp}
-C {lab_pin.sym} 2020 330 0 0 {name=l1039 lab=tail}
-C {lab_pin.sym} 2020 300 0 0 {name=l1040 lab=vss}
+C {lab_pin.sym} 2020 270 0 0 {name=l3037 lab=x}
+C {lab_pin.sym} 1980 300 0 0 {name=l3038 lab=detp}
+C {lab_pin.sym} 2020 330 0 0 {name=l3039 lab=tail}
+C {lab_pin.sym} 2020 300 0 0 {name=l3040 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2200 300 0 0 {name=QP10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2220 270 0 0 {name=l1041 lab=x}
-C {lab_pin.sym} 2180 300 0 0 {name=l1042 lab=detp}
-C {lab_pin.sym} 2220 330 0 0 {name=l1043 lab=tail}
-C {lab_pin.sym} 2220 300 0 0 {name=l1044 lab=vss}
+C {lab_pin.sym} 2220 270 0 0 {name=l3041 lab=x}
+C {lab_pin.sym} 2180 300 0 0 {name=l3042 lab=detp}
+C {lab_pin.sym} 2220 330 0 0 {name=l3043 lab=tail}
+C {lab_pin.sym} 2220 300 0 0 {name=l3044 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2400 300 0 0 {name=QP11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2420 270 0 0 {name=l1045 lab=x}
-C {lab_pin.sym} 2380 300 0 0 {name=l1046 lab=detp}
-C {lab_pin.sym} 2420 330 0 0 {name=l1047 lab=tail}
-C {lab_pin.sym} 2420 300 0 0 {name=l1048 lab=vss}
+C {lab_pin.sym} 2420 270 0 0 {name=l3045 lab=x}
+C {lab_pin.sym} 2380 300 0 0 {name=l3046 lab=detp}
+C {lab_pin.sym} 2420 330 0 0 {name=l3047 lab=tail}
+C {lab_pin.sym} 2420 300 0 0 {name=l3048 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2600 300 0 0 {name=QP12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2620 270 0 0 {name=l3049 lab=x}
+C {lab_pin.sym} 2580 300 0 0 {name=l3050 lab=detp}
+C {lab_pin.sym} 2620 330 0 0 {name=l3051 lab=tail}
+C {lab_pin.sym} 2620 300 0 0 {name=l3052 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2800 300 0 0 {name=QP13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 270 0 0 {name=l3053 lab=x}
+C {lab_pin.sym} 2780 300 0 0 {name=l3054 lab=detp}
+C {lab_pin.sym} 2820 330 0 0 {name=l3055 lab=tail}
+C {lab_pin.sym} 2820 300 0 0 {name=l3056 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3000 300 0 0 {name=QP14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3020 270 0 0 {name=l3057 lab=x}
+C {lab_pin.sym} 2980 300 0 0 {name=l3058 lab=detp}
+C {lab_pin.sym} 3020 330 0 0 {name=l3059 lab=tail}
+C {lab_pin.sym} 3020 300 0 0 {name=l3060 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3200 300 0 0 {name=QP15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3220 270 0 0 {name=l3061 lab=x}
+C {lab_pin.sym} 3180 300 0 0 {name=l3062 lab=detp}
+C {lab_pin.sym} 3220 330 0 0 {name=l3063 lab=tail}
+C {lab_pin.sym} 3220 300 0 0 {name=l3064 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3400 300 0 0 {name=QP16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3420 270 0 0 {name=l3065 lab=x}
+C {lab_pin.sym} 3380 300 0 0 {name=l3066 lab=detp}
+C {lab_pin.sym} 3420 330 0 0 {name=l3067 lab=tail}
+C {lab_pin.sym} 3420 300 0 0 {name=l3068 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3600 300 0 0 {name=QP17 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3620 270 0 0 {name=l3069 lab=x}
+C {lab_pin.sym} 3580 300 0 0 {name=l3070 lab=detp}
+C {lab_pin.sym} 3620 330 0 0 {name=l3071 lab=tail}
+C {lab_pin.sym} 3620 300 0 0 {name=l3072 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3800 300 0 0 {name=QP18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3820 270 0 0 {name=l3073 lab=x}
+C {lab_pin.sym} 3780 300 0 0 {name=l3074 lab=detp}
+C {lab_pin.sym} 3820 330 0 0 {name=l3075 lab=tail}
+C {lab_pin.sym} 3820 300 0 0 {name=l3076 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4000 300 0 0 {name=QP19 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4020 270 0 0 {name=l3077 lab=x}
+C {lab_pin.sym} 3980 300 0 0 {name=l3078 lab=detp}
+C {lab_pin.sym} 4020 330 0 0 {name=l3079 lab=tail}
+C {lab_pin.sym} 4020 300 0 0 {name=l3080 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4200 300 0 0 {name=QP20 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4220 270 0 0 {name=l3081 lab=x}
+C {lab_pin.sym} 4180 300 0 0 {name=l3082 lab=detp}
+C {lab_pin.sym} 4220 330 0 0 {name=l3083 lab=tail}
+C {lab_pin.sym} 4220 300 0 0 {name=l3084 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4400 300 0 0 {name=QP21 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4420 270 0 0 {name=l3085 lab=x}
+C {lab_pin.sym} 4380 300 0 0 {name=l3086 lab=detp}
+C {lab_pin.sym} 4420 330 0 0 {name=l3087 lab=tail}
+C {lab_pin.sym} 4420 300 0 0 {name=l3088 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4600 300 0 0 {name=QP22 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4620 270 0 0 {name=l3089 lab=x}
+C {lab_pin.sym} 4580 300 0 0 {name=l3090 lab=detp}
+C {lab_pin.sym} 4620 330 0 0 {name=l3091 lab=tail}
+C {lab_pin.sym} 4620 300 0 0 {name=l3092 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4800 300 0 0 {name=QP23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4820 270 0 0 {name=l3093 lab=x}
+C {lab_pin.sym} 4780 300 0 0 {name=l3094 lab=detp}
+C {lab_pin.sym} 4820 330 0 0 {name=l3095 lab=tail}
+C {lab_pin.sym} 4820 300 0 0 {name=l3096 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 200 420 0 0 {name=QN0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 390 0 0 {name=l1049 lab=mir}
-C {lab_pin.sym} 180 420 0 0 {name=l1050 lab=detn}
-C {lab_pin.sym} 220 450 0 0 {name=l1051 lab=tail}
-C {lab_pin.sym} 220 420 0 0 {name=l1052 lab=vss}
+C {lab_pin.sym} 220 390 0 0 {name=l3097 lab=mir}
+C {lab_pin.sym} 180 420 0 0 {name=l3098 lab=detn}
+C {lab_pin.sym} 220 450 0 0 {name=l3099 lab=tail}
+C {lab_pin.sym} 220 420 0 0 {name=l3100 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 420 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 390 0 0 {name=l1053 lab=mir}
-C {lab_pin.sym} 380 420 0 0 {name=l1054 lab=detn}
-C {lab_pin.sym} 420 450 0 0 {name=l1055 lab=tail}
-C {lab_pin.sym} 420 420 0 0 {name=l1056 lab=vss}
+C {lab_pin.sym} 420 390 0 0 {name=l3101 lab=mir}
+C {lab_pin.sym} 380 420 0 0 {name=l3102 lab=detn}
+C {lab_pin.sym} 420 450 0 0 {name=l3103 lab=tail}
+C {lab_pin.sym} 420 420 0 0 {name=l3104 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 420 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 390 0 0 {name=l1057 lab=mir}
-C {lab_pin.sym} 580 420 0 0 {name=l1058 lab=detn}
-C {lab_pin.sym} 620 450 0 0 {name=l1059 lab=tail}
-C {lab_pin.sym} 620 420 0 0 {name=l1060 lab=vss}
+C {lab_pin.sym} 620 390 0 0 {name=l3105 lab=mir}
+C {lab_pin.sym} 580 420 0 0 {name=l3106 lab=detn}
+C {lab_pin.sym} 620 450 0 0 {name=l3107 lab=tail}
+C {lab_pin.sym} 620 420 0 0 {name=l3108 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 420 0 0 {name=QN3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 390 0 0 {name=l1061 lab=mir}
-C {lab_pin.sym} 780 420 0 0 {name=l1062 lab=detn}
-C {lab_pin.sym} 820 450 0 0 {name=l1063 lab=tail}
-C {lab_pin.sym} 820 420 0 0 {name=l1064 lab=vss}
+C {lab_pin.sym} 820 390 0 0 {name=l3109 lab=mir}
+C {lab_pin.sym} 780 420 0 0 {name=l3110 lab=detn}
+C {lab_pin.sym} 820 450 0 0 {name=l3111 lab=tail}
+C {lab_pin.sym} 820 420 0 0 {name=l3112 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1000 420 0 0 {name=QN4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 390 0 0 {name=l1065 lab=mir}
-C {lab_pin.sym} 980 420 0 0 {name=l1066 lab=detn}
-C {lab_pin.sym} 1020 450 0 0 {name=l1067 lab=tail}
-C {lab_pin.sym} 1020 420 0 0 {name=l1068 lab=vss}
+C {lab_pin.sym} 1020 390 0 0 {name=l3113 lab=mir}
+C {lab_pin.sym} 980 420 0 0 {name=l3114 lab=detn}
+C {lab_pin.sym} 1020 450 0 0 {name=l3115 lab=tail}
+C {lab_pin.sym} 1020 420 0 0 {name=l3116 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1200 420 0 0 {name=QN5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 390 0 0 {name=l1069 lab=mir}
-C {lab_pin.sym} 1180 420 0 0 {name=l1070 lab=detn}
-C {lab_pin.sym} 1220 450 0 0 {name=l1071 lab=tail}
-C {lab_pin.sym} 1220 420 0 0 {name=l1072 lab=vss}
+C {lab_pin.sym} 1220 390 0 0 {name=l3117 lab=mir}
+C {lab_pin.sym} 1180 420 0 0 {name=l3118 lab=detn}
+C {lab_pin.sym} 1220 450 0 0 {name=l3119 lab=tail}
+C {lab_pin.sym} 1220 420 0 0 {name=l3120 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1400 420 0 0 {name=QN6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 390 0 0 {name=l1073 lab=mir}
-C {lab_pin.sym} 1380 420 0 0 {name=l1074 lab=detn}
-C {lab_pin.sym} 1420 450 0 0 {name=l1075 lab=tail}
-C {lab_pin.sym} 1420 420 0 0 {name=l1076 lab=vss}
+C {lab_pin.sym} 1420 390 0 0 {name=l3121 lab=mir}
+C {lab_pin.sym} 1380 420 0 0 {name=l3122 lab=detn}
+C {lab_pin.sym} 1420 450 0 0 {name=l3123 lab=tail}
+C {lab_pin.sym} 1420 420 0 0 {name=l3124 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 420 0 0 {name=QN7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 390 0 0 {name=l1077 lab=mir}
-C {lab_pin.sym} 1580 420 0 0 {name=l1078 lab=detn}
-C {lab_pin.sym} 1620 450 0 0 {name=l1079 lab=tail}
-C {lab_pin.sym} 1620 420 0 0 {name=l1080 lab=vss}
+C {lab_pin.sym} 1620 390 0 0 {name=l3125 lab=mir}
+C {lab_pin.sym} 1580 420 0 0 {name=l3126 lab=detn}
+C {lab_pin.sym} 1620 450 0 0 {name=l3127 lab=tail}
+C {lab_pin.sym} 1620 420 0 0 {name=l3128 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 420 0 0 {name=QN8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 390 0 0 {name=l1081 lab=mir}
-C {lab_pin.sym} 1780 420 0 0 {name=l1082 lab=detn}
-C {lab_pin.sym} 1820 450 0 0 {name=l1083 lab=tail}
-C {lab_pin.sym} 1820 420 0 0 {name=l1084 lab=vss}
+C {lab_pin.sym} 1820 390 0 0 {name=l3129 lab=mir}
+C {lab_pin.sym} 1780 420 0 0 {name=l3130 lab=detn}
+C {lab_pin.sym} 1820 450 0 0 {name=l3131 lab=tail}
+C {lab_pin.sym} 1820 420 0 0 {name=l3132 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2000 420 0 0 {name=QN9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 390 0 0 {name=l1085 lab=mir}
-C {lab_pin.sym} 1980 420 0 0 {name=l1086 lab=detn}
-C {lab_pin.sym} 2020 450 0 0 {name=l1087 lab=tail}
-C {lab_pin.sym} 2020 420 0 0 {name=l1088 lab=vss}
+C {lab_pin.sym} 2020 390 0 0 {name=l3133 lab=mir}
+C {lab_pin.sym} 1980 420 0 0 {name=l3134 lab=detn}
+C {lab_pin.sym} 2020 450 0 0 {name=l3135 lab=tail}
+C {lab_pin.sym} 2020 420 0 0 {name=l3136 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2200 420 0 0 {name=QN10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2220 390 0 0 {name=l1089 lab=mir}
-C {lab_pin.sym} 2180 420 0 0 {name=l1090 lab=detn}
-C {lab_pin.sym} 2220 450 0 0 {name=l1091 lab=tail}
-C {lab_pin.sym} 2220 420 0 0 {name=l1092 lab=vss}
+C {lab_pin.sym} 2220 390 0 0 {name=l3137 lab=mir}
+C {lab_pin.sym} 2180 420 0 0 {name=l3138 lab=detn}
+C {lab_pin.sym} 2220 450 0 0 {name=l3139 lab=tail}
+C {lab_pin.sym} 2220 420 0 0 {name=l3140 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2400 420 0 0 {name=QN11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2420 390 0 0 {name=l1093 lab=mir}
-C {lab_pin.sym} 2380 420 0 0 {name=l1094 lab=detn}
-C {lab_pin.sym} 2420 450 0 0 {name=l1095 lab=tail}
-C {lab_pin.sym} 2420 420 0 0 {name=l1096 lab=vss}
+C {lab_pin.sym} 2420 390 0 0 {name=l3141 lab=mir}
+C {lab_pin.sym} 2380 420 0 0 {name=l3142 lab=detn}
+C {lab_pin.sym} 2420 450 0 0 {name=l3143 lab=tail}
+C {lab_pin.sym} 2420 420 0 0 {name=l3144 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2600 420 0 0 {name=QN12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2620 390 0 0 {name=l3145 lab=mir}
+C {lab_pin.sym} 2580 420 0 0 {name=l3146 lab=detn}
+C {lab_pin.sym} 2620 450 0 0 {name=l3147 lab=tail}
+C {lab_pin.sym} 2620 420 0 0 {name=l3148 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2800 420 0 0 {name=QN13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 390 0 0 {name=l3149 lab=mir}
+C {lab_pin.sym} 2780 420 0 0 {name=l3150 lab=detn}
+C {lab_pin.sym} 2820 450 0 0 {name=l3151 lab=tail}
+C {lab_pin.sym} 2820 420 0 0 {name=l3152 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3000 420 0 0 {name=QN14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3020 390 0 0 {name=l3153 lab=mir}
+C {lab_pin.sym} 2980 420 0 0 {name=l3154 lab=detn}
+C {lab_pin.sym} 3020 450 0 0 {name=l3155 lab=tail}
+C {lab_pin.sym} 3020 420 0 0 {name=l3156 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3200 420 0 0 {name=QN15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3220 390 0 0 {name=l3157 lab=mir}
+C {lab_pin.sym} 3180 420 0 0 {name=l3158 lab=detn}
+C {lab_pin.sym} 3220 450 0 0 {name=l3159 lab=tail}
+C {lab_pin.sym} 3220 420 0 0 {name=l3160 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3400 420 0 0 {name=QN16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3420 390 0 0 {name=l3161 lab=mir}
+C {lab_pin.sym} 3380 420 0 0 {name=l3162 lab=detn}
+C {lab_pin.sym} 3420 450 0 0 {name=l3163 lab=tail}
+C {lab_pin.sym} 3420 420 0 0 {name=l3164 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3600 420 0 0 {name=QN17 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3620 390 0 0 {name=l3165 lab=mir}
+C {lab_pin.sym} 3580 420 0 0 {name=l3166 lab=detn}
+C {lab_pin.sym} 3620 450 0 0 {name=l3167 lab=tail}
+C {lab_pin.sym} 3620 420 0 0 {name=l3168 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3800 420 0 0 {name=QN18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3820 390 0 0 {name=l3169 lab=mir}
+C {lab_pin.sym} 3780 420 0 0 {name=l3170 lab=detn}
+C {lab_pin.sym} 3820 450 0 0 {name=l3171 lab=tail}
+C {lab_pin.sym} 3820 420 0 0 {name=l3172 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4000 420 0 0 {name=QN19 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4020 390 0 0 {name=l3173 lab=mir}
+C {lab_pin.sym} 3980 420 0 0 {name=l3174 lab=detn}
+C {lab_pin.sym} 4020 450 0 0 {name=l3175 lab=tail}
+C {lab_pin.sym} 4020 420 0 0 {name=l3176 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4200 420 0 0 {name=QN20 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4220 390 0 0 {name=l3177 lab=mir}
+C {lab_pin.sym} 4180 420 0 0 {name=l3178 lab=detn}
+C {lab_pin.sym} 4220 450 0 0 {name=l3179 lab=tail}
+C {lab_pin.sym} 4220 420 0 0 {name=l3180 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4400 420 0 0 {name=QN21 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4420 390 0 0 {name=l3181 lab=mir}
+C {lab_pin.sym} 4380 420 0 0 {name=l3182 lab=detn}
+C {lab_pin.sym} 4420 450 0 0 {name=l3183 lab=tail}
+C {lab_pin.sym} 4420 420 0 0 {name=l3184 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4600 420 0 0 {name=QN22 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4620 390 0 0 {name=l3185 lab=mir}
+C {lab_pin.sym} 4580 420 0 0 {name=l3186 lab=detn}
+C {lab_pin.sym} 4620 450 0 0 {name=l3187 lab=tail}
+C {lab_pin.sym} 4620 420 0 0 {name=l3188 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4800 420 0 0 {name=QN23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4820 390 0 0 {name=l3189 lab=mir}
+C {lab_pin.sym} 4780 420 0 0 {name=l3190 lab=detn}
+C {lab_pin.sym} 4820 450 0 0 {name=l3191 lab=tail}
+C {lab_pin.sym} 4820 420 0 0 {name=l3192 lab=vss}
 T {mirror load} 200 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MLD model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=1 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 630 0 0 {name=l49 lab=mir}
@@ -175,7 +289,7 @@ T {output stage: sources and sinks 40 uA} 200 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 930 0 0 {name=l57 lab=vctrl}
 C {lab_pin.sym} 180 900 0 0 {name=l58 lab=x}
-C {lab_pin.sym} 220 870 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 220 870 0 0 {name=l59 lab=osrc}
 C {lab_pin.sym} 220 900 0 0 {name=l60 lab=vdd}
 T {4 x mirror: x balanced at 40 uA} 240 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MK model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=20 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -190,12 +304,6 @@ C {lab_pin.sym} 580 900 0 0 {name=l66 lab=agc_en}
 C {lab_pin.sym} 620 930 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 620 900 0 0 {name=l68 lab=vss}
 T {agc_en low: sink and clamp threshold off} 640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=MXE model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 930 0 0 {name=l69 lab=x}
-C {lab_pin.sym} 780 900 0 0 {name=l70 lab=agc_en}
-C {lab_pin.sym} 820 870 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 820 900 0 0 {name=l72 lab=vdd}
-T {agc_en low: x to vdd, MO off. Long: leakage at 85 C would offset slow mode} 840 840 0 0 0.2 0.2 {}
 T {Miller network} 200 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RZ w=1u l=17.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l73 lab=vctrl}
@@ -223,7 +331,7 @@ C {lab_pin.sym} 1000 1470 0 0 {name=l85 lab=z}
 C {lab_pin.sym} 1000 1530 0 0 {name=l86 lab=vss}
 T {windup clamp: only the current that MR cannot supply to MTH reaches MCD, so the clamp is idle while MO conducts} 200 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1770 0 0 {name=l2001 lab=vdd}
+C {lab_pin.sym} 220 1770 0 0 {name=l2001 lab=osrc}
 C {lab_pin.sym} 180 1800 0 0 {name=l2002 lab=x}
 C {lab_pin.sym} 220 1830 0 0 {name=l2003 lab=dlow}
 C {lab_pin.sym} 220 1800 0 0 {name=l2004 lab=vdd}
@@ -267,3 +375,151 @@ C {lab_pin.sym} 1380 1800 0 0 {name=l2062 lab=ibias}
 C {lab_pin.sym} 1420 1830 0 0 {name=l2063 lab=vss}
 C {lab_pin.sym} 1420 1800 0 0 {name=l2064 lab=vss}
 T {0.13 uA: holds the clamp gate at vss while idle} 1440 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MGS model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 -30 0 0 {name=l3300 lab=ibias}
+C {lab_pin.sym} 780 0 0 0 {name=l3301 lab=fast}
+C {lab_pin.sym} 820 30 0 0 {name=l3302 lab=gf}
+C {lab_pin.sym} 820 0 0 0 {name=l3303 lab=vss}
+T {fast: MTF gate on ibias} 840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MGO model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 -30 0 0 {name=l3304 lab=gf}
+C {lab_pin.sym} 980 0 0 0 {name=l3305 lab=fastn}
+C {lab_pin.sym} 1020 30 0 0 {name=l3306 lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=l3307 lab=vss}
+T {weak: the tail falls over about 20 ns} 1040 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MSE model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 -30 0 0 {name=l3308 lab=tail}
+C {lab_pin.sym} 1180 0 0 0 {name=l3309 lab=agc_en}
+C {lab_pin.sym} 1220 30 0 0 {name=l3310 lab=tsw}
+C {lab_pin.sym} 1220 0 0 0 {name=l3311 lab=vss}
+T {agc_en low: pair off, so x stays parked} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MIFP model=sg13_hv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 30 0 0 {name=l3312 lab=fastn}
+C {lab_pin.sym} 1380 0 0 0 {name=l3313 lab=fast}
+C {lab_pin.sym} 1420 -30 0 0 {name=l3314 lab=vdd}
+C {lab_pin.sym} 1420 0 0 0 {name=l3315 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MIFN model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 -30 0 0 {name=l3316 lab=fastn}
+C {lab_pin.sym} 1580 0 0 0 {name=l3317 lab=fast}
+C {lab_pin.sym} 1620 30 0 0 {name=l3318 lab=vss}
+C {lab_pin.sym} 1620 0 0 0 {name=l3319 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MIEP model=sg13_hv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 30 0 0 {name=l3320 lab=enn}
+C {lab_pin.sym} 1780 0 0 0 {name=l3321 lab=agc_en}
+C {lab_pin.sym} 1820 -30 0 0 {name=l3322 lab=vdd}
+C {lab_pin.sym} 1820 0 0 0 {name=l3323 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MIEN model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 -30 0 0 {name=l3324 lab=enn}
+C {lab_pin.sym} 1980 0 0 0 {name=l3325 lab=agc_en}
+C {lab_pin.sym} 2020 30 0 0 {name=l3326 lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=l3327 lab=vss}
+T {mode inverters} 1440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=MOE model=sg13_hv_pmos spiceprefix=X w=40u l=0.5u ng=1 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 2130 0 0 {name=l3328 lab=osrc}
+C {lab_pin.sym} 780 2100 0 0 {name=l3329 lab=enn}
+C {lab_pin.sym} 820 2070 0 0 {name=l3330 lab=vdd}
+C {lab_pin.sym} 820 2100 0 0 {name=l3331 lab=vdd}
+T {agc_en low: output source off. Wide: 4 mV at 40 uA} 840 2040 0 0 0.2 0.2 {}
+T {park: in manual mode x sits where MO would carry the 40 uA sink current} 200 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2100 0 0 {name=MPKE model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2130 0 0 {name=l3332 lab=pksrc}
+C {lab_pin.sym} 180 2100 0 0 {name=l3333 lab=vss}
+C {lab_pin.sym} 220 2070 0 0 {name=l3334 lab=vdd}
+C {lab_pin.sym} 220 2100 0 0 {name=l3335 lab=vdd}
+T {quarter of MOE, always on: same drop} 240 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2300 0 0 {name=MPK model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2330 0 0 {name=l3336 lab=park}
+C {lab_pin.sym} 180 2300 0 0 {name=l3337 lab=park}
+C {lab_pin.sym} 220 2270 0 0 {name=l3338 lab=pksrc}
+C {lab_pin.sym} 220 2300 0 0 {name=l3339 lab=vdd}
+T {one MO unit at 10 uA} 240 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2300 0 0 {name=MKP model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=5 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 2270 0 0 {name=l3340 lab=park}
+C {lab_pin.sym} 380 2300 0 0 {name=l3341 lab=ibias}
+C {lab_pin.sym} 420 2330 0 0 {name=l3342 lab=kpsrc}
+C {lab_pin.sym} 420 2300 0 0 {name=l3343 lab=vss}
+T {a quarter of the sink} 440 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2300 0 0 {name=MKPE model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 2270 0 0 {name=l3344 lab=kpsrc}
+C {lab_pin.sym} 580 2300 0 0 {name=l3345 lab=enn}
+C {lab_pin.sym} 620 2330 0 0 {name=l3346 lab=vss}
+C {lab_pin.sym} 620 2300 0 0 {name=l3347 lab=vss}
+T {on in manual mode only} 640 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2300 0 0 {name=MXP model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 2270 0 0 {name=l3348 lab=x}
+C {lab_pin.sym} 780 2300 0 0 {name=l3349 lab=enn}
+C {lab_pin.sym} 820 2330 0 0 {name=l3350 lab=park}
+C {lab_pin.sym} 820 2300 0 0 {name=l3351 lab=vss}
+T {x to park} 840 2240 0 0 0.2 0.2 {}
+T {top clamp: above vref the pair QCA, QCB lifts x, so vctrl stops near 1.35 V and x does not wind up} 200 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2600 0 0 {name=MRS model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2570 0 0 {name=l3352 lab=rp}
+C {lab_pin.sym} 180 2600 0 0 {name=l3353 lab=ibias}
+C {lab_pin.sym} 220 2630 0 0 {name=l3354 lab=vss}
+C {lab_pin.sym} 220 2600 0 0 {name=l3355 lab=vss}
+T {2 uA} 240 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2600 0 0 {name=MRP model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 2630 0 0 {name=l3356 lab=rp}
+C {lab_pin.sym} 380 2600 0 0 {name=l3357 lab=rp}
+C {lab_pin.sym} 420 2570 0 0 {name=l3358 lab=vdd}
+C {lab_pin.sym} 420 2600 0 0 {name=l3359 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2600 0 0 {name=MRQ model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 2630 0 0 {name=l3360 lab=vref}
+C {lab_pin.sym} 580 2600 0 0 {name=l3361 lab=rp}
+C {lab_pin.sym} 620 2570 0 0 {name=l3362 lab=vdd}
+C {lab_pin.sym} 620 2600 0 0 {name=l3363 lab=vdd}
+T {2 uA PTAT into the reference} 640 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2600 0 0 {name=RREF w=0.5u l=568u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2570 0 0 {name=l3364 lab=vref}
+C {lab_pin.sym} 800 2630 0 0 {name=l3365 lab=vrb}
+T {PTAT drop on a VBE: vref flat near 1.3 V} 840 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1000 2600 0 0 {name=QRF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 2570 0 0 {name=l3366 lab=vrb}
+C {lab_pin.sym} 980 2600 0 0 {name=l3367 lab=vrb}
+C {lab_pin.sym} 1020 2630 0 0 {name=l3368 lab=vss}
+C {lab_pin.sym} 1020 2600 0 0 {name=l3369 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 2600 0 0 {name=QCA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 2570 0 0 {name=l3370 lab=cp}
+C {lab_pin.sym} 1180 2600 0 0 {name=l3371 lab=vctrl}
+C {lab_pin.sym} 1220 2630 0 0 {name=l3372 lab=ce}
+C {lab_pin.sym} 1220 2600 0 0 {name=l3373 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1400 2600 0 0 {name=QCB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 2570 0 0 {name=l3374 lab=vdd}
+C {lab_pin.sym} 1380 2600 0 0 {name=l3375 lab=vref}
+C {lab_pin.sym} 1420 2630 0 0 {name=l3376 lab=ce}
+C {lab_pin.sym} 1420 2600 0 0 {name=l3377 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2600 0 0 {name=MCT model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 2570 0 0 {name=l3378 lab=ce}
+C {lab_pin.sym} 1580 2600 0 0 {name=l3379 lab=ibias}
+C {lab_pin.sym} 1620 2630 0 0 {name=l3380 lab=ksrc}
+C {lab_pin.sym} 1620 2600 0 0 {name=l3381 lab=vss}
+T {2 uA, off with the sink} 1640 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2600 0 0 {name=MCP model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 2630 0 0 {name=l3382 lab=cp}
+C {lab_pin.sym} 1780 2600 0 0 {name=l3383 lab=cp}
+C {lab_pin.sym} 1820 2570 0 0 {name=l3384 lab=vdd}
+C {lab_pin.sym} 1820 2600 0 0 {name=l3385 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2600 0 0 {name=MCQ model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=12 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 2630 0 0 {name=l3386 lab=x}
+C {lab_pin.sym} 1980 2600 0 0 {name=l3387 lab=cp}
+C {lab_pin.sym} 2020 2570 0 0 {name=l3388 lab=vdd}
+C {lab_pin.sym} 2020 2600 0 0 {name=l3389 lab=vdd}
+T {x12: 24 uA beats the fast tail} 2040 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1400 1470 0 0 {name=l3390 lab=osrc}
+C {lab_pin.sym} 1400 1530 0 0 {name=l3391 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 1470 0 0 {name=l3392 lab=park}
+C {lab_pin.sym} 1600 1530 0 0 {name=l3393 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1500 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1800 1470 0 0 {name=l3394 lab=vref}
+C {lab_pin.sym} 1800 1530 0 0 {name=l3395 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l3396 lab=cp}
+C {lab_pin.sym} 2000 1530 0 0 {name=l3397 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 1500 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2200 1470 0 0 {name=l3398 lab=ce}
+C {lab_pin.sym} 2200 1530 0 0 {name=l3399 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2400 1470 0 0 {name=l3400 lab=gf}
+C {lab_pin.sym} 2400 1530 0 0 {name=l3401 lab=vss}
