@@ -279,13 +279,13 @@ C {lab_pin.sym} 220 630 0 0 {name=l49 lab=mir}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=mir}
 C {lab_pin.sym} 220 570 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 220 600 0 0 {name=l52 lab=vdd}
-T {W/L 10: x sits one low Vsg below vdd, 160 um2 for matching} 240 540 0 0 0.2 0.2 {}
+T {W/L 10, 160 um2 for matching. At slow_cold mir sits 0.73 V, so the QN junctions are forward biased by about 0.5 V, which passes well under 1 nA at -40 C} 240 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MLX model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=1 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 630 0 0 {name=l53 lab=x}
 C {lab_pin.sym} 380 600 0 0 {name=l54 lab=mir}
 C {lab_pin.sym} 420 570 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l56 lab=vdd}
-T {output stage: sources and sinks 40 uA} 200 780 0 0 0.2 0.2 {}
+T {output stage: sources and sinks 40 uA, both halves off in manual mode} 200 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 930 0 0 {name=l57 lab=vctrl}
 C {lab_pin.sym} 180 900 0 0 {name=l58 lab=x}
@@ -305,14 +305,14 @@ C {lab_pin.sym} 620 930 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 620 900 0 0 {name=l68 lab=vss}
 T {agc_en low: sink and clamp threshold off} 640 840 0 0 0.2 0.2 {}
 T {Miller network} 200 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RZ w=1u l=17.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RZ w=1u l=24.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l73 lab=vctrl}
 C {lab_pin.sym} 200 1230 0 0 {name=l74 lab=z}
-T {moves the right-half-plane zero} 240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CM model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
+T {zero near 3.5 MHz, scaled with the capacitor} 240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CM model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1170 0 0 {name=l75 lab=z}
 C {lab_pin.sym} 400 1230 0 0 {name=l76 lab=x}
-T {10 pF: 20 uA slews 2 V/us} 440 1140 0 0 0.2 0.2 {}
+T {7 pF: the release error current is bounded by the detector's setpoint term, so a smaller capacitor is what speeds release} 440 1140 0 0 0.2 0.2 {}
 T {wire loads} 200 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 1470 0 0 {name=l77 lab=x}
