@@ -82,7 +82,7 @@ echo "slew_slow_up_ua = $&slow_up"
 echo "slew_slow_down_ua = $&slow_down"
 
 * windup at the floor, fast then slow, output range, then windup at the top
-* Windup holds detn about 50 mV from detp with vctrl at a rail, and the release sets a target inside the range.
+* Windup holds detn about 50 mV from detp with vctrl at the floor or the top clamp, and the release sets a target inside the range.
 * The level shift lifts detn with vctrl, so the floor cases come before the top ones to keep the pair out of saturation.
 alter vfast pwl = [ 0 $vsupply 4.5u $vsupply 4.502u 0 8u 0 8.002u $vsupply 20u $vsupply ]
 alter vsh pwl = [ 0 0.69 0.1u 0.69 0.101u 1.04 1u 1.04 1.001u 1.19 3u 1.19 3.001u 1.04 4u 1.04 4.001u 1.19 6u 1.19 6.001u 1.04 8u 1.04 8.001u -0.11 9u -0.11 9.001u -0.6 11u -0.6 11.001u 0.09 20u 0.09 ]
