@@ -451,7 +451,7 @@ C {lab_pin.sym} 780 2300 0 0 {name=l3349 lab=enn}
 C {lab_pin.sym} 820 2330 0 0 {name=l3350 lab=park}
 C {lab_pin.sym} 820 2300 0 0 {name=l3351 lab=vss}
 T {x to park} 840 2240 0 0 0.2 0.2 {}
-T {top clamp: above vref the pair QCA, QCB lifts x, so vctrl stops near 1.35 V and x does not wind up} 200 2480 0 0 0.2 0.2 {}
+T {top clamp: above vref the pair QCA, QCB lifts x, so vctrl stops near 1.3 V and x does not wind up} 200 2480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 2600 0 0 {name=MRS model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 2570 0 0 {name=l3352 lab=rp}
 C {lab_pin.sym} 180 2600 0 0 {name=l3353 lab=ibias}
