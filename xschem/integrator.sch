@@ -274,13 +274,13 @@ C {lab_pin.sym} 4780 420 0 0 {name=l3190 lab=detn}
 C {lab_pin.sym} 4820 450 0 0 {name=l3191 lab=tail}
 C {lab_pin.sym} 4820 420 0 0 {name=l3192 lab=vss}
 T {mirror load} 200 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MLD model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=1 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MLD model=sg13_hv_pmos spiceprefix=X w=8u l=4u ng=1 m=1 as=3.84p ad=3.84p ps=16.96u pd=16.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 630 0 0 {name=l49 lab=mir}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=mir}
 C {lab_pin.sym} 220 570 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 220 600 0 0 {name=l52 lab=vdd}
-T {W/L 10, 160 um2 for matching. At slow_cold mir sits 0.73 V, so the QN junctions are forward biased by about 0.5 V, which passes well under 1 nA at -40 C} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MLX model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=1 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {a fifth of the mirror, always on: its 32 um2 set the slow-mode offset. At slow_cold mir sits 0.73 V, so the QN junctions are forward biased by about 0.5 V, which passes well under 1 nA at -40 C} 240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MLX model=sg13_hv_pmos spiceprefix=X w=8u l=4u ng=1 m=1 as=3.84p ad=3.84p ps=16.96u pd=16.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 630 0 0 {name=l53 lab=x}
 C {lab_pin.sym} 380 600 0 0 {name=l54 lab=mir}
 C {lab_pin.sym} 420 570 0 0 {name=l55 lab=vdd}
@@ -523,3 +523,31 @@ C {lab_pin.sym} 2200 1530 0 0 {name=l3399 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2400 1470 0 0 {name=l3400 lab=gf}
 C {lab_pin.sym} 2400 1530 0 0 {name=l3401 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MLD8 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=8 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 630 0 0 {name=l3600 lab=mir}
+C {lab_pin.sym} 580 600 0 0 {name=l3601 lab=mir}
+C {lab_pin.sym} 620 570 0 0 {name=l3602 lab=sd8}
+C {lab_pin.sym} 620 600 0 0 {name=l3603 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=MLX8 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=8 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 630 0 0 {name=l3604 lab=x}
+C {lab_pin.sym} 780 600 0 0 {name=l3605 lab=mir}
+C {lab_pin.sym} 820 570 0 0 {name=l3606 lab=sx8}
+C {lab_pin.sym} 820 600 0 0 {name=l3607 lab=vdd}
+T {fast only: the mirror keeps its current density in both modes, so mir does not move when fast falls} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MGD model=sg13_hv_pmos spiceprefix=X w=20u l=0.5u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 630 0 0 {name=l3608 lab=sd8}
+C {lab_pin.sym} 980 600 0 0 {name=l3609 lab=fastn}
+C {lab_pin.sym} 1020 570 0 0 {name=l3610 lab=vdd}
+C {lab_pin.sym} 1020 600 0 0 {name=l3611 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MGX model=sg13_hv_pmos spiceprefix=X w=20u l=0.5u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 630 0 0 {name=l3612 lab=sx8}
+C {lab_pin.sym} 1180 600 0 0 {name=l3613 lab=fastn}
+C {lab_pin.sym} 1220 570 0 0 {name=l3614 lab=vdd}
+C {lab_pin.sym} 1220 600 0 0 {name=l3615 lab=vdd}
+T {matched source switches, on in fast mode} 1040 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 1500 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2600 1470 0 0 {name=l3616 lab=sd8}
+C {lab_pin.sym} 2600 1530 0 0 {name=l3617 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2800 1470 0 0 {name=l3618 lab=sx8}
+C {lab_pin.sym} 2800 1530 0 0 {name=l3619 lab=vss}
