@@ -100,7 +100,7 @@ let vrise_slow = vfloor_slow + 0.05
 let vfall = vceiling - 0.05
 meas tran trise when v(vctrl)=vrise rise=1 from=3u
 meas tran trise_slow when v(vctrl)=vrise_slow rise=1 from=6u
-meas tran tfall when v(vctrl)=vfall fall=1 from=11u
+meas tran tfall when v(vctrl)=vfall fall=1 from=11.001u
 let recovery = 1e9 * (trise - 3.001u)
 let recovery_slow = 1e9 * (trise_slow - 6.001u)
 let recovery_top = 1e9 * (tfall - 11.001u)
