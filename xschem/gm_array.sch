@@ -88,11 +88,11 @@ C {lab_pin.sym} 1700 670 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 1700 730 0 0 {name=l64 lab=t1n}
 T {bottom plates on the taps} 1720 640 0 0 0.2 0.2 {}
 T {shared load} 200 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=RLP w=6e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=RLP w=6e-6 l=5.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 670 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 200 730 0 0 {name=l42 lab=outp}
-T {RL 250 ohm, w=6u for 1.25 mA} 220 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 700 0 0 {name=RLN w=6e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL 256 ohm: centres gain_max at slow_cold and gain_min at fast_hot in their margins; w=6u for 1.25 mA} 220 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 700 0 0 {name=RLN w=6e-6 l=5.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 670 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 700 730 0 0 {name=l44 lab=outn}
 C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=COP model=cparasitic C=40f spiceprefix=X}
