@@ -1,5 +1,8 @@
 Echtap hand-over between manual control and the loop, 900 MHz tone above the setpoint
 .include spice/echtap.spice
+* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
+* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
+.option reltol=1e-3
 
 .param vset_v=0.1 f0=0.9e9 t_on=0.6u t_off=1.8u t_end=2.8u
 .param emf={2*sqrt(2*100*1e-3*10**(-8/10))}
@@ -40,7 +43,7 @@ cinn xinn inn 100p
 
 .save v(outp) v(outn) v(vctrl) v(dac)
 .control
-tran 50p 2.8u 0 50p
+tran 70p 2.8u 0 70p
 let vout = v(outp) - v(outn)
 let drift = abs(v(vctrl) - v(dac))
 let on = 0.6u

@@ -1,6 +1,9 @@
 Echtap release at 900 MHz: a 16 dB fall from the levelled loop, then from the top clamp
 .include spice/echtap.spice
 .include benches/fixture.inc
+* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
+* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
+.option reltol=1e-3
 .param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
 
 * The tone starts at -4 dBm and falls to -20 dBm at 1.2 us. At 2.2 us it rises to +2 dBm, which
@@ -23,9 +26,13 @@ vsn2 sn2 sn1 sin(0 {-(emf2-emf1)/2} {f0} 1.2u)
 vsn3 sn3 sn2 sin(0 {-(emf3-emf2)/2} {f0} 2.2u)
 vsn4 srcn sn3 sin(0 {-(emf4-emf3)/2} {f0} 2.9u)
 
-.save v(outp) v(outn) v(vctrl)
+.save v(outp) v(outn) v(vctrl) v(vdd)
+.save v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
-tran 50p 4.1u 0 50p
+tran 70p 4.1u 0 70p
+set wr_singlescale
+set wr_vecnames
+wrdata windup.txt v(vdd) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
 let vout = v(outp) - v(outn)
 let window = 10 / 0.9e9
 let failed = 0

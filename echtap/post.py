@@ -123,6 +123,12 @@ def level_mismatch(folder):
     return settled_level(time, level_db, 200e-9)
 
 
+def windup(folder):
+    """Highest Vce of the signal path while the largest input holds vctrl at its top clamp."""
+    columns = read_table(folder / "windup.txt", ("time",) + vce_columns())
+    return {"vce_max_v": signal_path_vce(columns)}
+
+
 def stability(folder):
     time, level_db, step, _ = level(folder, "stability.txt")
     levelled(settled_level(time, level_db, 100e-9)["level_dbm"])
@@ -164,7 +170,7 @@ def iip3(folder):
 
 
 BENCHES = {"gain": gain, "s11": s11, "noise": noise, "settle": settle, "agc": agc, "agc_slow": agc_slow, "level": level_mismatch,
-           "stability": stability, "taps": taps, "startup": startup, "vce": vce, "iip3": iip3}
+           "stability": stability, "windup": windup, "taps": taps, "startup": startup, "vce": vce, "iip3": iip3}
 
 
 def main(argv):

@@ -194,6 +194,17 @@ def test_signal_path_vce_takes_the_highest_device_first_or_last(tmp_path, monkey
         assert code == 0 and printed["vce_max_v"] == pytest.approx(1.45, abs=1e-6)
 
 
+def test_windup_vce_of_a_known_record(tmp_path, monkeypatch, capsys):
+    # the tap 5 pair's emitter dips to 0.05 V while its collectors sit at 1.55 V
+    time = np.linspace(0, 4e-6, 4001)
+    columns = {net: np.full_like(time, 0.5) for net in VCE_NETS} | {"v(vdd)": np.full_like(time, 1.8)}
+    columns["v(xdut.vgap)"] = columns["v(xdut.vgan)"] = np.full_like(time, 1.55)
+    columns["v(xdut.tail5)"] = np.where(np.abs(time - 3e-6) < 1e-8, 0.05, 0.5)
+    write_table(tmp_path / "windup.txt", ["time"] + list(columns), [time] + list(columns.values()))
+    code, printed = run_post(tmp_path, "windup", monkeypatch, capsys)
+    assert code == 0 and printed["vce_max_v"] == pytest.approx(1.5, abs=1e-6)
+
+
 def test_stability_overshoot_of_a_known_ring(tmp_path, monkeypatch, capsys):
     # +2 dB at the step, back to -10 dBm with a 10 % swing past it
     ring = lambda t: np.where(t < 0.8e-6, -10.0, -10.0 + 2.0 * np.exp(-np.clip(t - 0.8e-6, 0, None) / 0.04e-6)
