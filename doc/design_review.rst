@@ -114,3 +114,122 @@ A second reading of the plan raised two loop cases, which are kept here with the
      - blocks slow-mode tracking
      - The AGC run continues in slow mode after fast acquisition, with the same 1 dB limit.
      - ``agc_slow`` bench (row function_slow, at every corner).
+
+Review of the first circuit
+---------------------------
+
+The first whole chain was read netlist by netlist and bench by bench, with short simulations of
+copies at one corner at a time. Each finding below names the circuit change that answers it and
+the bench, row or run that now shows it. Rows marked as ours are in ``signoff/echtap.toml``; the
+others are the specification's. A finding whose cover still misses stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 32 28
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - The level row ran a bench whose VGA and bias were behavioural, and two of 90 samples
+       levelled more than 1 dB low at fast_hot, about 0.55 dB sigma.
+     - Squaring cells doubled (16 outer and 32 middle units a side), integrator pair 24 units a
+       side, four times the gate area in the cell tails and setpoint followers, rsil detector
+       loads that hold the detector gain up at 85 C.
+     - Row level_mismatch on the whole transistor chain (``level`` bench, 10 samples a corner in
+       CI, 30 a corner as ``make level-mismatch``). The balance bench stays as a block bench.
+   * - V2
+     - gain_law ran its samples at tt only, and each interpolator tap was one device, so mismatch
+       doubled the law error.
+     - Each interpolator tap is four unit devices.
+     - gain_law with 30 samples at every corner.
+   * - V3
+     - The PTAT core's delta-VBE came from one unit against eight, so gain_max spread by about
+       0.55 dB sigma and one die in six fell below 12 dB at slow_cold.
+     - Eight units against sixty-four, placed for a common centroid.
+     - Our rows gain_max_mismatch and gain_min_mismatch (30 samples at every corner, the gain
+       bench's own runs), and gain_max_margin and gain_min_margin at 1.5 dB inside the limits.
+   * - V4
+     - Followers biased PTAT through 123:1 ran at 1.68 mA at slow_cold and 3.33 mA at fast_hot.
+     - 150 uA from the constant reference into an 8-unit diode, 16:1 to each follower, 2.4 mA
+       at every corner.
+     - gain rows at slow_cold, output_compression (ours, stretch).
+   * - V5
+     - Gain margins of 0.55 and 0.9 dB would not survive extraction.
+     - Constant follower bias (V4), tap 1 pair neutralized against the feed-through of its
+       collector-base capacitance, tap 5 pair at Nx = 3, load 256 ohm.
+     - gain_max_margin and gain_min_margin (ours, 30 samples at every corner).
+   * - V6
+     - In manual mode the output PMOS still sourced, and on agc_en rising the sink pulled vctrl
+       from 0.90 to 0.07 V in 30 ns.
+     - agc_en low opens the input pair's tail and turns the output source and sink off; x is
+       parked on a replica of the output device.
+     - ``handover`` bench, rows handover_excursion (ours) and its manual_drift_mv figure.
+   * - V7
+     - After windup at the top rail vctrl took 1.4 us to come back into range.
+     - A clamp at the top of vctrl (VBE plus a PTAT drop, near 1.3 V) lifts x before it winds up.
+     - ``windup`` bench, row windup_recovery (ours), and vce_windup (ours) for the +2 dBm input.
+   * - V8
+     - A 16 dB fall settled in 0.96 to 1.03 us.
+     - Miller capacitor 7 pF with its zero resistor scaled.
+     - ``windup`` bench, row release (ours, stretch).
+   * - V9
+     - vcm charged the driver's coupling capacitors through 1.1 kohm, so pair Vce reached 1.78 V
+       at power-up.
+     - A comparator-driven pull-up charges vcm while the supply ramps and turns off once vcm is
+       up.
+     - Rows vce_power_up (``agc``, whole chain from a 0.1 us ramp), vce_slow_ramp
+       (``signal_start``, 1 nF and a 1 us ramp), vce_settle and vce_windup (ours).
+   * - V10
+     - The tap 1 pair compressed 0.64 dB at tt and 1.1 dB at slow_cold at the setpoint.
+     - Constant follower bias and the higher load. Not closed: see the row.
+     - Row output_compression (ours, stretch, at least -8 dBm).
+   * - V11
+     - Switching fast low kicked the level by 0.6 dB.
+     - The fast tail is switched at its gate and the integrator mirror keeps its current density
+       in both modes.
+     - ``agc_slow`` figure switch_step_db.
+   * - V12
+     - Eight one-line slips in the post scripts passed every test.
+     - A known-answer test for each post function, with the worst value first and last, and a law
+       case whose ripple differs inside and outside the central 18 dB.
+     - pytest (tests/test_post.py); each of the eight slips fails it.
+   * - V13
+     - agc and agc_slow took the final level without checking that the loop had settled.
+     - The level is refused when it drifts by more than 0.1 dB over the final 200 ns.
+     - pytest, and every loop bench.
+   * - V14
+     - The power bench held agc_en low.
+     - agc_en high with no carrier, so the loop holds maximum gain and every block is biased.
+     - Row power.
+   * - V15
+     - iip3 read the lower third-order product only.
+     - The worse of both products.
+     - pytest.
+   * - V16
+     - The pending list left out gain_min and hid the law's mismatch; the chain level loop's
+       stability was not shown.
+     - Pending list corrected; a loop-gain bench for the chain level loop.
+     - Row level_loop (ours, ``expgen_loop`` bench, at least 45 deg).
+   * - V17
+     - The gain bench lost its operating point at slow_cold and at the ff, -40 C, 1.71 V
+       crossing. The cause is the integrator's sink source node (ksrc), which has no DC path
+       while agc_en is low.
+     - The gain bench leaves the integrator out, because vctrl is its own and the integrator is
+       off; the integrator itself is not changed yet.
+     - gain rows over 30 samples at every corner; the integrator's node stands in the pending
+       list.
+   * - V18
+     - The integrator pair's base-collector junction sat 0.6 V forward at slow_cold, MNE1 and
+       MNE5 were in triode and a start-up comment was wrong.
+     - The detector's common mode is 1.22 V, which leaves about 0.5 V (well under 1 nA at -40 C);
+       the end currents come from PMOS mirrors; the comment gives 0.3 uA.
+     - ``integrator`` and ``blk_expgen`` benches.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at ss, 85 C and 1.71 V, at ff, -40 C and 1.71 V, and with
+the passives at wcs and bcs and the transistors typical, by ``make crossings``. The figures are in
+``doc/crossings.rst``.

@@ -294,16 +294,16 @@ C {lab_pin.sym} 220 900 0 0 {name=l60 lab=vdd}
 T {4 x mirror: x balanced at 40 uA} 240 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MK model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=20 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 870 0 0 {name=l61 lab=vctrl}
-C {lab_pin.sym} 380 900 0 0 {name=l62 lab=ibias}
-C {lab_pin.sym} 420 930 0 0 {name=l63 lab=ksrc}
+C {lab_pin.sym} 380 900 0 0 {name=l62 lab=kg}
+C {lab_pin.sym} 420 930 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=l64 lab=vss}
 T {40 uA sink} 440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=MKE model=sg13_hv_nmos spiceprefix=X w=20u l=0.5u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 870 0 0 {name=l65 lab=ksrc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=MKE model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 870 0 0 {name=l65 lab=ibias}
 C {lab_pin.sym} 580 900 0 0 {name=l66 lab=agc_en}
-C {lab_pin.sym} 620 930 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 620 930 0 0 {name=l67 lab=kg}
 C {lab_pin.sym} 620 900 0 0 {name=l68 lab=vss}
-T {agc_en low: sink and clamp threshold off} 640 840 0 0 0.2 0.2 {}
+T {agc_en low: sink and clamp mirrors off at their gates, so every source stays on vss} 640 840 0 0 0.2 0.2 {}
 T {Miller network} 200 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RZ w=1u l=24.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l73 lab=vctrl}
@@ -338,8 +338,8 @@ C {lab_pin.sym} 220 1800 0 0 {name=l2004 lab=vdd}
 T {one MO unit: dlow stays near vdd while MO carries over 16 uA} 240 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MTH model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=2 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1770 0 0 {name=l2011 lab=dlow}
-C {lab_pin.sym} 380 1800 0 0 {name=l2012 lab=ibias}
-C {lab_pin.sym} 420 1830 0 0 {name=l2013 lab=ksrc}
+C {lab_pin.sym} 380 1800 0 0 {name=l2012 lab=kg}
+C {lab_pin.sym} 420 1830 0 0 {name=l2013 lab=vss}
 C {lab_pin.sym} 420 1800 0 0 {name=l2014 lab=vss}
 T {4 uA threshold, off with the sink} 440 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1800 0 0 {name=MCD model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -490,8 +490,8 @@ C {lab_pin.sym} 1420 2630 0 0 {name=l3376 lab=ce}
 C {lab_pin.sym} 1420 2600 0 0 {name=l3377 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2600 0 0 {name=MCT model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 2570 0 0 {name=l3378 lab=ce}
-C {lab_pin.sym} 1580 2600 0 0 {name=l3379 lab=ibias}
-C {lab_pin.sym} 1620 2630 0 0 {name=l3380 lab=ksrc}
+C {lab_pin.sym} 1580 2600 0 0 {name=l3379 lab=kg}
+C {lab_pin.sym} 1620 2630 0 0 {name=l3380 lab=vss}
 C {lab_pin.sym} 1620 2600 0 0 {name=l3381 lab=vss}
 T {2 uA, off with the sink} 1640 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2600 0 0 {name=MCP model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -551,3 +551,22 @@ C {lab_pin.sym} 2600 1530 0 0 {name=l3617 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2800 1470 0 0 {name=l3618 lab=sx8}
 C {lab_pin.sym} 2800 1530 0 0 {name=l3619 lab=vss}
+T {manual-mode keepers: a DC path for every node that agc_en leaves open} 2600 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 900 0 0 {name=MKGO model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 870 0 0 {name=l4001 lab=kg}
+C {lab_pin.sym} 2580 900 0 0 {name=l4002 lab=enn}
+C {lab_pin.sym} 2620 930 0 0 {name=l4003 lab=vss}
+C {lab_pin.sym} 2620 900 0 0 {name=l4004 lab=vss}
+T {weak: holds the sink gates low} 2640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MTK model=sg13_hv_nmos spiceprefix=X w=0.5u l=20u ng=1 m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 870 0 0 {name=l4005 lab=tail}
+C {lab_pin.sym} 2780 900 0 0 {name=l4006 lab=ibias}
+C {lab_pin.sym} 2820 930 0 0 {name=l4007 lab=vss}
+C {lab_pin.sym} 2820 900 0 0 {name=l4008 lab=vss}
+T {25 nA floor on the pair's tail: 1 % of the slow tail} 2840 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 900 0 0 {name=MOK model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3020 870 0 0 {name=l4009 lab=osrc}
+C {lab_pin.sym} 2980 900 0 0 {name=l4010 lab=enn}
+C {lab_pin.sym} 3020 930 0 0 {name=l4011 lab=vss}
+C {lab_pin.sym} 3020 900 0 0 {name=l4012 lab=vss}
+T {pulls the output source low: MO and MR stay off} 3040 840 0 0 0.2 0.2 {}

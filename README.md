@@ -57,11 +57,11 @@ Figures from `signoff run signoff/echtap.toml`, simulated from the schematic net
 | cell | what it does |
 |---|---|
 | attenuator | rppd R-2R ladder per side, 50 ohm series and 100 ohm shunts to vcm, with a separate 100 ohm termination at tap 5, so every tap is 6.02 dB below the last |
-| gm_array | five npn13G2 pairs (Nx = 8) on one 211 ohm rppd load per side; vcm sits a PTAT drop of 0.46 V (27 C) below vdd, from 0.41 mA through 1.1 kohm so the driver's coupling capacitors charge quickly |
-| expgen | iref mirrors, a delta-VBE PTAT core with start-up, a five-node rppd chain fed by equal PMOS sources and sunk at its ends through a linear split steered by vctrl, a chain level loop, the emitter-coupled interpolator with collector cascodes, and 1:2 then 1:25 mirrors to the tails (2.5 mA PTAT in all) |
-| buffer | npn13G2 emitter followers with 2.4 mA NMOS sinks |
-| detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) with repeated devices, averaging loads near 15 MHz |
-| integrator | undegenerated npn13G2 pair, 12 units a side, tail 20 uA fast and 2 uA slow; PMOS output stage against a 40 uA sink; 10 pF Miller capacitor; a windup clamp that compares MO with a replica; agc_en turns the sink and the clamp off |
+| gm_array | five npn13G2 pairs on one 256 ohm rppd load per side: Nx = 8 on taps 1 to 4, and Nx = 3 on tap 5, whose higher emitter resistance widens the last step; the tap 1 pair carries MIM caps that cancel the feed-through of its collector-base capacitance; vcm sits a PTAT drop of 0.46 V below vdd, and a comparator-driven PMOS charges the driver's coupling capacitors through vcm while the supply ramps |
+| expgen | iref mirrors, a delta-VBE PTAT core of 8 against 64 unit devices with start-up, a five-node rppd chain fed by equal PMOS sources and sunk at its ends through a linear split steered by vctrl, PTAT end currents from PMOS mirrors, a chain level loop, the emitter-coupled interpolator (four unit devices a tap) with collector cascodes, and 1:2 then 1:25 mirrors to the tails (2.5 mA PTAT in all); 150 uA constant for the followers |
+| buffer | npn13G2 emitter followers with 2.4 mA NMOS sinks, 16:1 from the constant reference |
+| detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) of 16 outer and 32 middle unit devices each, rsil loads whose temperature coefficient holds the gain per dB up at 85 C |
+| integrator | undegenerated npn13G2 pair, 24 units a side, tail 20 uA fast and 2 uA slow switched at the mirror gate; PMOS output stage against a 40 uA sink; 7 pF Miller capacitor; windup clamps at the bottom and top of vctrl; agc_en low opens the pair's tail, turns the output stage off both ways and parks its gate on a replica |
 
 The design review of the plan and the tests that cover its findings are in
 `doc/design_review.rst`. Each design failure met on the way has a short note in `doc/failures/`.
@@ -91,8 +91,16 @@ The project needs these tools, which come with the machine: ngspice, xschem, the
 under `$PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off command. `signoff run`
 simulates every bench at every corner and judges each row of the specification; its last line
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`, with its reason. `make iip3` runs the stretch two-tone
-bench on its own.
+failed is listed in `signoff/pending`, with its reason.
+
+Longer runs are make targets whose results are recorded in `doc/`:
+
+| command | what it runs |
+|---|---|
+| `make level-mismatch` | the whole-chain level bench over 30 mismatch samples at each corner, where CI runs 10 |
+| `make blocks` | the block benches of every leaf cell at the three sign-off corners |
+| `make crossings` | each block's shortest bench at ss, 85 C and 1.71 V, at ff, -40 C and 1.71 V, and with the passives at both extremes |
+| `make iip3` | the stretch two-tone bench on its own |
 
 ## Layout of the repository
 
@@ -100,7 +108,7 @@ bench on its own.
 |---|---|
 | `xschem/` | the six leaf cells |
 | `spice/echtap.spice` | the top level, which only instantiates the leaves |
-| `benches/` | one ngspice deck for each row of the specification, and block benches under `blocks/` |
+| `benches/` | one ngspice deck for each row, block benches under `blocks/`, and `blocks.toml`, the design configuration that runs them |
 | `echtap/` | measurement scripts that turn a deck's waveforms into figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review and notes on design failures |
