@@ -29,7 +29,7 @@ xint detp detn vctrl fast agc_en ib vdd 0 integrator
 
 * reference for the Miller capacitance at this corner
 vcref cref 0 dc 0 ac 1
-xcref cref 0 cap_cmim w=68.3u l=68.3u
+xcref cref 0 cap_cmim w=81.6u l=81.6u
 
 .control
 save v(vctrl) v(fb) i(vcref) v(vdd) @n.xint.xmc.nsg13_hv_nmos[ids]

@@ -305,14 +305,14 @@ C {lab_pin.sym} 620 930 0 0 {name=l67 lab=kg}
 C {lab_pin.sym} 620 900 0 0 {name=l68 lab=vss}
 T {agc_en low: sink and clamp mirrors off at their gates, so every source stays on vss} 640 840 0 0 0.2 0.2 {}
 T {Miller network} 200 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RZ w=1u l=24.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RZ w=1u l=17.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l73 lab=vctrl}
 C {lab_pin.sym} 200 1230 0 0 {name=l74 lab=z}
-T {zero near 3.5 MHz, scaled with the capacitor} 240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CM model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
+T {moves the right-half-plane zero} 240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CM model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1170 0 0 {name=l75 lab=z}
 C {lab_pin.sym} 400 1230 0 0 {name=l76 lab=x}
-T {7 pF: the release error current is bounded by the detector's setpoint term, so a smaller capacitor is what speeds release} 440 1140 0 0 0.2 0.2 {}
+T {10 pF: with the steeper detector, 7 pF left 26 % overshoot on the +2 dB step at fast_hot} 440 1140 0 0 0.2 0.2 {}
 T {wire loads} 200 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 1470 0 0 {name=l77 lab=x}
