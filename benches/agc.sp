@@ -17,12 +17,12 @@ vmark mark 0 pwl(0 0 0.1u 0 {0.1u+1p} 1)
 vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl) v(vdd)
-.save v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
+.save v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
-tran 33p 1.5u 0 33p uic
+tran 33p 1.8u 0 33p uic
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata agc.txt vout mark v(carrier) v(vdd) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
+wrdata agc.txt vout mark v(carrier) v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
 .endc
 .end

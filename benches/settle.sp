@@ -23,12 +23,12 @@ vmark mark 0 pwl(0 0 {t_step} 0 {t_step+1p} 1)
 vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl) v(vdd)
-.save v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
+.save v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
 tran 70p 2.3u 0 70p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt vout mark v(carrier) v(vctrl) v(vdd) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
+wrdata settle.txt vout mark v(carrier) v(vctrl) v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
 .endc
 .end

@@ -27,12 +27,12 @@ vsn3 sn3 sn2 sin(0 {-(emf3-emf2)/2} {f0} 2.2u)
 vsn4 srcn sn3 sin(0 {-(emf4-emf3)/2} {f0} 2.9u)
 
 .save v(outp) v(outn) v(vctrl) v(vdd)
-.save v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
+.save v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
 tran 70p 4.1u 0 70p
 set wr_singlescale
 set wr_vecnames
-wrdata windup.txt v(vdd) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
+wrdata windup.txt v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
 let vout = v(outp) - v(outn)
 let window = 10 / 0.9e9
 let failed = 0

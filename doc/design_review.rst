@@ -172,7 +172,8 @@ others are the specification's. A finding whose cover still misses stands in ``s
      - ``windup`` bench, row windup_recovery (ours), and vce_windup (ours) for the +2 dBm input.
    * - V8
      - A 16 dB fall settled in 0.96 to 1.03 us.
-     - Miller capacitor 7 pF with its zero resistor scaled.
+     - The steeper detector gives more error current on the way down. A 7 pF Miller capacitor
+       was tried and taken back, because it cost the loop's stability margin.
      - ``windup`` bench, row release (ours, stretch).
    * - V9
      - vcm charged the driver's coupling capacitors through 1.1 kohm, so pair Vce reached 1.78 V
@@ -214,12 +215,12 @@ others are the specification's. A finding whose cover still misses stands in ``s
      - Row level_loop (ours, ``expgen_loop`` bench, at least 45 deg).
    * - V17
      - The gain bench lost its operating point at slow_cold and at the ff, -40 C, 1.71 V
-       crossing. The cause is the integrator's sink source node (ksrc), which has no DC path
-       while agc_en is low.
-     - The gain bench leaves the integrator out, because vctrl is its own and the integrator is
-       off; the integrator itself is not changed yet.
-     - gain rows over 30 samples at every corner; the integrator's node stands in the pending
-       list.
+       crossing, in the tap 1 pair by ngspice's account.
+     - The cause was three integrator nodes with no DC path while agc_en is low. The sink and
+       clamp mirrors are now switched at their gates, and weak keepers hold the pair's tail and
+       the output source. The gain bench also leaves the integrator out, which halves its run time.
+     - The whole-chain benches that start in manual mode (s11, noise, vce, iip3, compression)
+       at every corner, and the gain rows over 30 samples at every corner.
    * - V18
      - The integrator pair's base-collector junction sat 0.6 V forward at slow_cold, MNE1 and
        MNE5 were in triode and a start-up comment was wrong.

@@ -60,7 +60,8 @@ def noise(folder):
 # npn13G2 of the signal path whose nets the loop benches save: (device, [collector, base, emitter])
 SIGNAL_PATH_NPN = [(f"xdut.xgm.xq{tap}{side}", [f"v(xdut.vga{'n' if side == 'p' else 'p'})", "", f"v(xdut.tail{tap})"])
                    for tap in range(1, 6) for side in "pn"]
-SIGNAL_PATH_NPN += [("xdut.xbuffer.xqfp", ["v(vdd)", "", "v(outp)"]), ("xdut.xbuffer.xqfn", ["v(vdd)", "", "v(outn)"])]
+SIGNAL_PATH_NPN += [("xdut.xbuffer.xqfp", ["v(xdut.xbuffer.fcol)", "", "v(outp)"]),
+                    ("xdut.xbuffer.xqfn", ["v(xdut.xbuffer.fcol)", "", "v(outn)"])]
 
 
 def signal_path_vce(columns):

@@ -182,12 +182,12 @@ def test_level_refuses_a_record_with_two_carriers(tmp_path, monkeypatch, capsys)
 
 def test_signal_path_vce_takes_the_highest_device_first_or_last(tmp_path, monkeypatch, capsys):
     # the first pair's emitter dips to 0.1 V for one moment (Vce 1.45 V), or the follower's
-    # emitter to 0.35 V (Vce 1.45 V) with the supply at 1.8 V; every other device sits lower
+    # emitter to 0.35 V (Vce 1.45 V) with its collector at 1.8 V; every other device sits lower
     dip = lambda low: (lambda t: np.where(np.abs(t - 1.2e-6) < 2e-9, low, 0.5))
-    supply = lambda t: np.full_like(t, 1.8)
+    collector = lambda t: np.full_like(t, 1.8)
     loads = lambda t: np.full_like(t, 1.55)
     for case in ({"v(xdut.tail1)": dip(0.1)}, {"v(outn)": dip(0.35)}):
-        nets = {"v(vdd)": supply, "v(xdut.vgap)": loads, "v(xdut.vgan)": loads, "v(outp)": lambda t: np.full_like(t, 0.75),
+        nets = {"v(xdut.xbuffer.fcol)": collector, "v(xdut.vgap)": loads, "v(xdut.vgan)": loads, "v(outp)": lambda t: np.full_like(t, 0.75),
                 "v(outn)": lambda t: np.full_like(t, 0.75)} | case
         write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), vce=nets)
         code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
@@ -197,7 +197,7 @@ def test_signal_path_vce_takes_the_highest_device_first_or_last(tmp_path, monkey
 def test_windup_vce_of_a_known_record(tmp_path, monkeypatch, capsys):
     # the tap 5 pair's emitter dips to 0.05 V while its collectors sit at 1.55 V
     time = np.linspace(0, 4e-6, 4001)
-    columns = {net: np.full_like(time, 0.5) for net in VCE_NETS} | {"v(vdd)": np.full_like(time, 1.8)}
+    columns = {net: np.full_like(time, 0.5) for net in VCE_NETS} | {"v(xdut.xbuffer.fcol)": np.full_like(time, 1.8)}
     columns["v(xdut.vgap)"] = columns["v(xdut.vgan)"] = np.full_like(time, 1.55)
     columns["v(xdut.tail5)"] = np.where(np.abs(time - 3e-6) < 1e-8, 0.05, 0.5)
     write_table(tmp_path / "windup.txt", ["time"] + list(columns), [time] + list(columns.values()))

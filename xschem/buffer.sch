@@ -13,13 +13,13 @@ C {iopin.sym} 0 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=vss}
 T {followers} 200 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=QFP model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 220 270 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 220 270 0 0 {name=l1 lab=fcol}
 C {lab_pin.sym} 180 300 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 220 330 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} 220 300 0 0 {name=l4 lab=vss}
 T {Nx=8: about 15 ohm out at 2.4 mA} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 300 0 0 {name=QFN model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 720 270 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 720 270 0 0 {name=l5 lab=fcol}
 C {lab_pin.sym} 680 300 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 720 330 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 720 300 0 0 {name=l8 lab=vss}
@@ -51,3 +51,8 @@ C {lab_pin.sym} 1220 670 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 1180 700 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 1220 730 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1220 700 0 0 {name=l24 lab=vss}
+T {collector drop} 1200 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RCF w=20e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 270 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 1200 330 0 0 {name=l26 lab=fcol}
+T {25 ohm shared: 0.12 V off the followers' Vce at power-up and full swing; the differential current cancels in it} 1220 240 0 0 0.2 0.2 {}

@@ -60,8 +60,8 @@ foreach tap 1 2 3 4 5
   let vce[7] = v(vgap) - v(tail4)
   let vce[8] = v(vgan) - v(tail5)
   let vce[9] = v(vgap) - v(tail5)
-  let vce[10] = v(vdd) - v(outp)
-  let vce[11] = v(vdd) - v(outn)
+  let vce[10] = v(xbuf.fcol) - v(outp)
+  let vce[11] = v(xbuf.fcol) - v(outn)
   let worst = vecmax(vce)
   if $tap = 1
     set vce_max = $&worst

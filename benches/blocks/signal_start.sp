@@ -38,7 +38,7 @@ Cln outn 0 0.5p
 
 .control
 set noaskquit
-save vdd vgap vgan outp outn tail1 tail2 tail3 tail4 tail5 vcm
+save vdd vgap vgan outp outn tail1 tail2 tail3 tail4 tail5 vcm xbuf.fcol
 * case 1 with 100 pF and a 0.1 us ramp, case 2 with 1 nF and a 1 us ramp
 foreach case 1 2
   if $case = 2
@@ -50,13 +50,13 @@ foreach case 1 2
     tran 0.5n 1u 0 0.5n
   end
 
-  * pairs from the load nodes to each tail, followers from vdd to the outputs
+  * pairs from the load nodes to each tail, followers from their shared collector to the outputs
   let vce_pairs = max(vgap - tail1, vgan - tail1)
   let vce_pairs = max(vce_pairs, max(vgap - tail2, vgan - tail2))
   let vce_pairs = max(vce_pairs, max(vgap - tail3, vgan - tail3))
   let vce_pairs = max(vce_pairs, max(vgap - tail4, vgan - tail4))
   let vce_pairs = max(vce_pairs, max(vgap - tail5, vgan - tail5))
-  let vce_followers = max(vdd - outp, vdd - outn)
+  let vce_followers = max(v(xbuf.fcol) - outp, v(xbuf.fcol) - outn)
   let pairs_max = vecmax(vce_pairs)
   let followers_max = vecmax(vce_followers)
   let worst = max(pairs_max, followers_max)
