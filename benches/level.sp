@@ -4,12 +4,12 @@ Echtap level over mismatch, whole chain, -12 dBm at 900 MHz, setpoint -10 dBm
 * SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
 * run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
 .option reltol=1e-3
-* The run starts in manual mode with vctrl held at 0.59 V through the hand-over bench's 10 kohm
-* driver, within about 1 dB of where the loop settles at every corner, and agc_en rises at 20 ns.
-* The loop then corrects only the offsets, which shortens the run so that mismatch samples fit in
+* The run starts in manual mode with vctrl held at 0.79 V through the hand-over bench's 10 kohm
+* driver, within about 2.5 dB of where the loop settles at every corner, and agc_en rises at 20 ns.
+* The loop then has only a few dB to correct, which shortens the run so that mismatch samples fit in
 * CI. The driver stays connected, and the loop's infinite DC gain takes up its few microamps.
 .param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=20n fast_v={vdd} slow_from_s=1
-.param f0=0.9e9 vuser=0.59
+.param f0=0.9e9 vuser=0.79
 .param emf={2*sqrt(2*100*1e-3*10**(-12/10))}
 
 vsupply vdd 0 {vdd}
