@@ -184,13 +184,15 @@ others are the specification's. A finding whose cover still misses stands in ``s
        (``signal_start``, 1 nF and a 1 us ramp), vce_settle and vce_windup (ours).
    * - V10
      - The tap 1 pair compressed 0.64 dB at tt and 1.1 dB at slow_cold at the setpoint.
-     - Constant follower bias and the higher load. Not closed: see the row.
-     - Row output_compression (ours, stretch, at least -8 dBm).
+     - Constant follower bias and the higher load, worth about 0.3 dB.
+     - Row output_compression (ours, stretch, at least -8 dBm). Open: met at fast_hot only, and
+       listed in ``signoff/pending``.
    * - V11
      - Switching fast low kicked the level by 0.6 dB.
      - The fast tail is switched at its gate and the integrator mirror keeps its current density
        in both modes.
-     - ``agc_slow`` figure switch_step_db.
+     - ``agc_slow`` figure switch_step_db. Open: the step is still 0.5 to 0.8 dB, and is listed
+       in ``signoff/pending``.
    * - V12
      - Eight one-line slips in the post scripts passed every test.
      - A known-answer test for each post function, with the worst value first and last, and a law
