@@ -1,9 +1,8 @@
 Echtap release at 900 MHz: a 16 dB fall from the levelled loop, then from the top clamp
 .include spice/echtap.spice
 .include benches/fixture.inc
-* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
-* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
-.option reltol=1e-3
+* The sign-off's tighter tolerance and 22 steps a carrier period stay here: with SPICE's usual
+* tolerance the -4 dBm start at maximum gain stopped on 'timestep too small' at fast_hot.
 .param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
 
 * The tone starts at -4 dBm and falls to -20 dBm at 1.2 us. At 2.2 us it rises to +2 dBm, which
@@ -29,7 +28,7 @@ vsn4 srcn sn3 sin(0 {-(emf4-emf3)/2} {f0} 2.9u)
 .save v(outp) v(outn) v(vctrl) v(vdd)
 .save v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
-tran 70p 4.1u 0 70p
+tran 50p 4.1u 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata windup.txt v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
