@@ -20,36 +20,45 @@ compares the output with the setpoint, and a Miller integrator turns the differe
 
 ## Results
 
-Each row of the specification, with the figure at the typical corner and the worst over every
-corner, temperature and mismatch sample that its bench runs. The table is written by
-`python3 -m echtap.results` from the last `signoff run`, and only `signoff run` decides what is
-signed off. Rows still open are listed with their reasons in `signoff/pending`.
+Each row, with the figure at the typical corner and the worst over the corners, temperatures
+and mismatch samples that were run. `make results` writes this table from the last `signoff
+run`, and only `signoff run` decides what is signed off. Rows still open are listed with their
+reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Figures from `signoff run signoff/echtap.toml`, simulated from the schematic netlists.
+Figures from `signoff sim signoff/echtap.toml BENCH` runs of each bench at the three corners,
+simulated from the schematic netlists, without mismatch samples unless the row says so. The
+whole `signoff run` of this circuit has not yet been written into this table.
 
-| row | limit | unit | typical | worst | where | runs | status |
-|---|---|---|---|---|---|---|---|
-| gain_max | at least 12 | dB | 13.7 | 12.5 | slow_cold | 3 | met |
-| gain_min | at most -8 | dB | -9.76 | -8.89 | fast_hot | 3 | met |
-| gain_law | at most 1.5 | dB | 0.868 | 0.868 | tt sample 30 | 30 | met |
-| s11 | at most -10 | dB | -19.2 | -18 | fast_hot | 3 | met |
-| noise_figure | at most 10 | dB | 7.17 | 7.63 | fast_hot | 3 | met |
-| settle_time | at most 1 | us | 0.511 | 0.646 | slow_cold | 3 | met |
-| settle_overshoot | at most 2 | dB | 0.00954 | 0.234 | fast_hot | 3 | met |
-| speed_ratio | at least 8 and at most 12 |  |  |  |  | 0 | not measured |
-| power | at most 16 | mW | 15 | 15 | tt | 1 | met |
-| iip3 | at least -5 | dBm | 12.3 | 10.2 | slow_cold | 3 | met (stretch) |
-| end_taps | at least 0 | mV | 184 | 153 | slow_cold temp=85 | 6 | met |
-| vce | at most 1.5 | V | 1.22 | 1.25 | fast_hot | 3 | met |
-| function_typical | at most 1 | dB | 0.0864 | 0.0864 | tt | 1 | met |
-| function | at most 1 | dB | 0.0864 | 0.246 | slow_cold | 3 | met |
-| loop_stability | at most 20 | % | 0.315 | 4.91 | fast_hot | 3 | met |
-| integrator_stability | at least 45 | deg | 74.3 | 64.9 | fast_hot | 3 | met |
-| startup | at most 2 | us | 0 | 0.0431 | slow_cold | 3 | met |
-| model_agreement | at most 0.5 | dB |  |  |  | 0 | not measured |
-| function_slow | at most 1 | dB | 0.0556 | 0.243 | slow_cold | 3 | met |
-| level_mismatch | at least -1 and at most 1 | dB | -0.867 | -1.13 | fast_hot sample 3 | 90 | missed |
+| row | limit | unit | typical | worst | where | status |
+|---|---|---|---|---|---|---|
+| gain_max | at least 12 | dB | 14.9 | 14.2 | slow_cold | met |
+| gain_min | at most -8 | dB | -11.1 | -10.4 | fast_hot | met |
+| gain_law | at most 1.5 | dB | 0.29 | 0.68 | slow_cold, 10 samples | met |
+| s11 | at most -10 | dB | -22.3 | -20.3 | fast_hot | met |
+| noise_figure | at most 10 | dB | 7.12 | 7.58 | fast_hot | met |
+| settle_time | at most 1 | us | 0.33 | 0.61 | slow_cold | met |
+| settle_overshoot | at most 2 | dB | 0.03 | 1.20 | fast_hot | met |
+| speed_ratio | 8 to 12 |  |  |  |  | not built |
+| power | at most 16 | mW | 14.5 | 14.5 | tt | met |
+| iip3 | at least -5 | dBm | 14.4 | 13.4 | slow_cold | met (stretch) |
+| end_taps | at least 0 | mV | 185 | 152 | slow_cold at 85 C | met |
+| vce | at most 1.5 | V | 1.23 | 1.26 | fast_hot | met |
+| function | at most 1 | dB | 0.15 | 0.15 | tt; fast_hot 0.08; slow_cold not run on this circuit | met where run |
+| loop_stability | at most 20 | % | 3.3 | 15.7 | slow_cold | met |
+| integrator_stability | at least 45 | deg | 68.9 | 60.4 | fast_hot | met |
+| startup | at most 2 | us | 0.01 | 0.19 | slow_cold | met |
+| model_agreement | at most 0.5 | dB |  |  |  | not built |
+| function_slow | at most 1 | dB | 0.04 | 0.07 | slow_cold | met |
+| level_mismatch | -1 to 1 | dB | -0.15 | 1.29 | fast_hot sample 1 | missed |
+| handover_excursion | at most 1 | dB | 0.005 | 0.88 | fast_hot | met |
+| windup_recovery | at most 1 | us | 0.82 | 0.83 | slow_cold | met |
+| release | at most 1 | us | 0.74 | 0.81 | slow_cold | met (stretch) |
+| output_compression | at least -8 | dBm | -8.11 | -9.52 | slow_cold | missed (stretch) |
+| level_loop | at least 45 | deg | 83.9 | 70.7 | fast_hot | met |
+| vce_power_up | at most 1.5 | V | 1.40 | 1.40 | tt, before the follower collector resistor; fast_hot 1.37 with it | met |
+| vce_slow_ramp | at most 1.5 | V | 1.22 | 1.32 | slow_cold | met |
+| vce_windup | at most 1.5 | V |  | 1.28 | fast_hot | met |
 <!-- results: end -->
 
 ## Blocks
