@@ -2,6 +2,12 @@ Echtap gain against vctrl, open loop
 * The chain without its integrator: vctrl is the bench's own source, and with agc_en low the
 * integrator's output stage is off, so it cannot move the gain. Leaving it out halves the time of
 * each of the 51 operating points. The detector stays as the buffer's load.
+* Direct Newton never converges on this chain from SPICE's junction start, so each operating point
+* goes straight to gmin stepping (noopiter). In steps of 2 (gminfactor) every operating point of the
+* 30 samples at the three corners converges. Steps of 3 stalled at fast_hot sample 5, and the
+* default steps of 10 at fast_hot samples 13 and 23, each falling through to a transient operating
+* point that never finished.
+.option noopiter gminfactor=2
 .param vset_v=0.1
 
 vsupply vdd 0 {vdd}

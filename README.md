@@ -34,7 +34,7 @@ whole `signoff run` of this circuit has not yet been written into this table.
 |---|---|---|---|---|---|---|
 | gain_max | at least 12 | dB | 14.9 | 14.2 | slow_cold | met |
 | gain_min | at most -8 | dB | -11.1 | -10.4 | fast_hot | met |
-| gain_law | at most 1.5 | dB | 0.29 | 0.68 | slow_cold, 10 samples | met |
+| gain_law | at most 1.5 | dB | 0.29 | 0.82 | slow_cold sample 14, 30 samples a corner | met |
 | s11 | at most -10 | dB | -22.3 | -20.3 | fast_hot | met |
 | noise_figure | at most 10 | dB | 7.12 | 7.58 | fast_hot | met |
 | settle_time | at most 1 | us | 0.33 | 0.61 | slow_cold | met |
@@ -44,13 +44,13 @@ whole `signoff run` of this circuit has not yet been written into this table.
 | iip3 | at least -5 | dBm | 14.4 | 13.4 | slow_cold | met (stretch) |
 | end_taps | at least 0 | mV | 185 | 152 | slow_cold at 85 C | met |
 | vce | at most 1.5 | V | 1.23 | 1.26 | fast_hot | met |
-| function | at most 1 | dB | 0.15 | 0.15 | tt; fast_hot 0.08; slow_cold not run on this circuit | met where run |
+| function | at most 1 | dB | 0.14 | 0.28 | slow_cold | met |
 | loop_stability | at most 20 | % | 3.3 | 15.7 | slow_cold | met |
 | integrator_stability | at least 45 | deg | 68.9 | 60.4 | fast_hot | met |
 | startup | at most 2 | us | 0.01 | 0.19 | slow_cold | met |
 | model_agreement | at most 0.5 | dB |  |  |  | not built |
 | function_slow | at most 1 | dB | 0.04 | 0.07 | slow_cold | met |
-| level_mismatch | -1 to 1 | dB | -0.15 | 1.29 | fast_hot sample 1 | missed |
+| level_mismatch | -1 to 1 | dB | -0.15 | 1.26 | fast_hot sample 1, 10 samples | missed |
 | handover_excursion | at most 1 | dB | 0.005 | 0.88 | fast_hot | met |
 | windup_recovery | at most 1 | us | 0.82 | 0.83 | slow_cold | met |
 | release | at most 1 | us | 0.74 | 0.81 | slow_cold | met (stretch) |
