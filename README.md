@@ -26,39 +26,43 @@ run`, and only `signoff run` decides what is signed off. Rows still open are lis
 reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Figures from `signoff sim signoff/echtap.toml BENCH` runs of each bench at the three corners,
-simulated from the schematic netlists, without mismatch samples unless the row says so. The
-whole `signoff run` of this circuit has not yet been written into this table.
+Figures from `signoff run signoff/echtap.toml`, simulated from the schematic netlists.
 
-| row | limit | unit | typical | worst | where | status |
-|---|---|---|---|---|---|---|
-| gain_max | at least 12 | dB | 14.9 | 14.2 | slow_cold | met |
-| gain_min | at most -8 | dB | -11.1 | -10.4 | fast_hot | met |
-| gain_law | at most 1.5 | dB | 0.29 | 0.82 | slow_cold sample 14, 30 samples a corner | met |
-| s11 | at most -10 | dB | -22.3 | -20.3 | fast_hot | met |
-| noise_figure | at most 10 | dB | 7.12 | 7.58 | fast_hot | met |
-| settle_time | at most 1 | us | 0.33 | 0.61 | slow_cold | met |
-| settle_overshoot | at most 2 | dB | 0.03 | 1.20 | fast_hot | met |
-| speed_ratio | 8 to 12 |  |  |  |  | not built |
-| power | at most 16 | mW | 14.5 | 14.5 | tt | met |
-| iip3 | at least -5 | dBm | 14.4 | 13.4 | slow_cold | met (stretch) |
-| end_taps | at least 0 | mV | 185 | 152 | slow_cold at 85 C | met |
-| vce | at most 1.5 | V | 1.23 | 1.26 | fast_hot | met |
-| function | at most 1 | dB | 0.14 | 0.28 | slow_cold | met |
-| loop_stability | at most 20 | % | 3.3 | 15.7 | slow_cold | met |
-| integrator_stability | at least 45 | deg | 68.9 | 60.4 | fast_hot | met |
-| startup | at most 2 | us | 0.01 | 0.19 | slow_cold | met |
-| model_agreement | at most 0.5 | dB |  |  |  | not built |
-| function_slow | at most 1 | dB | 0.04 | 0.07 | slow_cold | met |
-| level_mismatch | -1 to 1 | dB | -0.15 | 1.26 | fast_hot sample 1, 10 samples | missed |
-| handover_excursion | at most 1 | dB | 0.005 | 0.88 | fast_hot | met |
-| windup_recovery | at most 1 | us | 0.82 | 0.83 | slow_cold | met |
-| release | at most 1 | us | 0.74 | 0.81 | slow_cold | met (stretch) |
-| output_compression | at least -8 | dBm | -8.11 | -9.52 | slow_cold | missed (stretch) |
-| level_loop | at least 45 | deg | 83.9 | 70.7 | fast_hot | met |
-| vce_power_up | at most 1.5 | V | 1.40 | 1.40 | tt, before the follower collector resistor; fast_hot 1.37 with it | met |
-| vce_slow_ramp | at most 1.5 | V | 1.22 | 1.32 | slow_cold | met |
-| vce_windup | at most 1.5 | V |  | 1.28 | fast_hot | met |
+| row | limit | unit | typical | worst | where | runs | status |
+|---|---|---|---|---|---|---|---|
+| gain_max | at least 12 | dB | 14.9 | 14.2 | slow_cold | 3 | met |
+| gain_min | at most -8 | dB | -11.1 | -10.4 | fast_hot | 3 | met |
+| gain_law | at most 1.5 | dB | 0.639 | 0.822 | slow_cold sample 14 | 90 | met |
+| s11 | at most -10 | dB | -22.3 | -20.3 | fast_hot | 3 | met |
+| noise_figure | at most 10 | dB | 7.12 | 7.58 | fast_hot | 3 | met |
+| settle_time | at most 1 | us | 0.334 | 0.606 | slow_cold | 3 | met |
+| settle_overshoot | at most 2 | dB | 0.029 | 1.2 | fast_hot | 3 | met |
+| speed_ratio | at least 8 and at most 12 |  |  |  |  | 0 | not measured |
+| power | at most 16 | mW | 14.5 | 14.5 | tt | 1 | met |
+| iip3 | at least -5 | dBm | 14.4 | 13.4 | slow_cold | 3 | met (stretch) |
+| end_taps | at least 0 | mV | 185 | 152 | slow_cold temp=85 | 6 | met |
+| vce | at most 1.5 | V | 1.22 | 1.23 | fast_hot | 3 | met |
+| function_typical | at most 1 | dB | 0.138 | 0.138 | tt | 1 | met |
+| function | at most 1 | dB | 0.138 | 0.28 | slow_cold | 3 | met |
+| loop_stability | at most 20 | % | 3.34 | 15.7 | slow_cold | 3 | met |
+| integrator_stability | at least 45 | deg | 68.9 | 60.4 | fast_hot | 3 | met |
+| startup | at most 2 | us | 0.00793 | 0.195 | slow_cold | 3 | met |
+| model_agreement | at most 0.5 | dB |  |  |  | 0 | not measured |
+| gain_max_mismatch | at least 12 | dB | 14.4 | 13.8 | slow_cold sample 9 | 90 | met |
+| gain_min_mismatch | at most -8 | dB | -10.5 | -9.82 | fast_hot sample 15 | 90 | met |
+| gain_max_margin | at least 13.5 | dB | 14.4 | 13.8 | slow_cold sample 9 | 90 | met (stretch) |
+| gain_min_margin | at most -9.5 | dB | -10.5 | -9.82 | fast_hot sample 15 | 90 | met (stretch) |
+| function_slow | at most 1 | dB | 0.0399 | 0.0736 | slow_cold | 3 | met |
+| level_mismatch | at least -1 and at most 1 | dB | 0.94 | 1.26 | fast_hot sample 1 | 30 | missed |
+| vce_settle | at most 1.5 | V | 1.22 | 1.23 | fast_hot | 3 | met |
+| vce_power_up | at most 1.5 | V | 1.3 | 1.37 | fast_hot | 3 | met |
+| vce_slow_ramp | at most 1.5 | V | 1.22 | 1.32 | slow_cold | 3 | met |
+| output_compression | at least -8 | dBm | -8.11 | -9.52 | slow_cold | 3 | missed (stretch) |
+| level_loop | at least 45 | deg | 83.9 | 70.7 | fast_hot | 3 | met |
+| handover_excursion | at most 1 | dB | 0.00519 | 0.891 | fast_hot | 3 | met |
+| windup_recovery | at most 1 | us | 0.822 | 0.822 | tt | 3 | met |
+| release | at most 1 | us | 0.744 | 0.822 | slow_cold | 3 | met (stretch) |
+| vce_windup | at most 1.5 | V | 1.25 | 1.28 | fast_hot | 3 | met |
 <!-- results: end -->
 
 ## Blocks
