@@ -10,6 +10,6 @@ during the gmin steps, source stepping failed too, and the transient operating p
 The bench now goes straight to gmin stepping and steps gmin by a factor of 2. A factor of 3 was
 tried first and stalled at fast_hot sample 5 (0.78 V), and node damping stalled at ten runs of the
 three corners, so the factor was chosen by running every operating point of the 30 samples at
-tt, slow_cold and fast_hot. All 4743 converge, and the 93 runs take 69 CPU-minutes against about
-170 before. A DC sweep of vctrl would follow the solution from point to point in a few iterations,
+tt, slow_cold and fast_hot. All 4743 converge, and the 93 runs take 69 CPU-minutes against 169 in
+the failed CI run, two of whose runs hung for 30 minutes each. A DC sweep of vctrl would follow the solution from point to point in a few iterations,
 but ngspice cannot start an AC analysis from it.
