@@ -1,9 +1,13 @@
 Echtap levelling from power-up, -12 dBm at 1.9 GHz, setpoint -10 dBm
 .include spice/echtap.spice
 .include benches/fixture.inc
-* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
-* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
-.option reltol=1e-3
+* SPICE's usual relative tolerance and ten steps a carrier period. At tt the level bench settles
+* to -10.134 dBm with ten steps, -10.138 dBm with sixteen and -10.173 dBm with eight, and with
+* 1e-4 and 22 steps it agreed with sixteen within 0.01 dB; ten take 0.65 of sixteen's time.
+* KLU solves the chain's matrix in 0.7 of the time of SPICE's own sparse solver. It is kept to
+* this run, which starts from zero without an operating point: KLU's operating points failed at
+* fast_hot in the level bench (sample 4) and in 22 of the gain bench's 1581.
+.option reltol=1e-3 klu
 * agc_en follows the supply ramp. At slow_cold the level still closes in by about 0.06 dB per
 * 100 ns at 1.8 us, so the run lasts 2.3 us before its final 200 ns are averaged.
 .param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=0.1u fast_v={vdd} slow_from_s=1
@@ -20,7 +24,7 @@ vcarrier carrier 0 dc {f0}
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl) v(vdd)
 .save v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
-tran 33p 2.3u 0 33p uic
+tran 52p 2.3u 0 52p uic
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -1,12 +1,17 @@
 Echtap gain against vctrl, open loop
 * The chain without its integrator: vctrl is the bench's own source, and with agc_en low the
 * integrator's output stage is off, so it cannot move the gain. Leaving it out halves the time of
-* each of the 51 operating points. The detector stays as the buffer's load.
+* each operating point. The detector stays as the buffer's load.
 * Direct Newton never converges on this chain from SPICE's junction start, so each operating point
 * goes straight to gmin stepping (noopiter). In steps of 2 (gminfactor) every operating point of the
 * 30 samples at the three corners converges. Steps of 3 stalled at fast_hot sample 5, and the
 * default steps of 10 at fast_hot samples 13 and 23, each falling through to a transient operating
 * point that never finished.
+* Each operating point costs about 0.7 s, so only the points the figures use are taken: 20 mV
+* steps from 0.36 to 1.14 V, where the central 18 dB of the law lay in every run of the 30 samples
+* at the three corners (0.40 to 1.10 V), and the ends at 0.2, 0.22 and 1.2 V, where the highest and
+* lowest gain lay. The law's post refuses a sweep whose central span reaches a gap, and the
+* skipped points could only have raised the maximum or lowered the minimum.
 .option noopiter gminfactor=2
 .param vset_v=0.1
 
@@ -53,6 +58,15 @@ while vc < 1.2001
   unset wr_vecnames
   destroy
   let vc = vc + 0.02
+
+  * skip the points between the maximum-gain end and the central 18 dB, and between that span and
+  * the minimum-gain end
+  if vc > 0.2201 and vc < 0.3599
+    let vc = 0.36
+  end
+  if vc > 1.1401 and vc < 1.1999
+    let vc = 1.2
+  end
 end
 .endc
 .end

@@ -1,7 +1,8 @@
 Echtap hand-over between manual control and the loop, 900 MHz tone above the setpoint
 .include spice/echtap.spice
-* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
-* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
+* SPICE's usual relative tolerance and ten steps a carrier period. At tt the level bench settles
+* to -10.134 dBm with ten steps, -10.138 dBm with sixteen and -10.173 dBm with eight, and with
+* 1e-4 and 22 steps it agreed with sixteen within 0.01 dB; ten take 0.65 of sixteen's time.
 .option reltol=1e-3
 
 .param vset_v=0.1 f0=0.9e9 t_on=0.6u t_off=1.8u t_end=2.8u
@@ -43,7 +44,7 @@ cinn xinn inn 100p
 
 .save v(outp) v(outn) v(vctrl) v(dac)
 .control
-tran 70p 2.8u 0 70p
+tran 111p 2.8u 0 111p
 let vout = v(outp) - v(outn)
 let drift = abs(v(vctrl) - v(dac))
 let on = 0.6u

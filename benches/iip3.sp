@@ -16,8 +16,10 @@ vsn2 srcn sn1 sin(0 {-emf/2} {f2})
 vpin pin 0 dc {tone_dbm}
 
 .save v(outp) v(outn) v(pin)
+* 37 steps a period of the upper tone: at tt the intercept is 14.412 dBm, against 14.408 dBm with
+* 74 steps, in under half the time
 .control
-tran 5p 140n 0 5p
+tran 10p 140n 0 10p
 let vout = v(outp) - v(outn)
 let pin_dbm = v(pin)
 set wr_singlescale

@@ -1,8 +1,9 @@
 Echtap level over mismatch, whole chain, -12 dBm at 900 MHz, setpoint -10 dBm
 .include spice/echtap.spice
 .include benches/fixture.inc
-* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
-* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
+* SPICE's usual relative tolerance and ten steps a carrier period. At tt the level bench settles
+* to -10.134 dBm with ten steps, -10.138 dBm with sixteen and -10.173 dBm with eight, and with
+* 1e-4 and 22 steps it agreed with sixteen within 0.01 dB; ten take 0.65 of sixteen's time.
 .option reltol=1e-3
 * The run starts in manual mode with vctrl held at 0.79 V through the hand-over bench's 10 kohm
 * driver, within about 2.5 dB of where the loop settles at every corner, and agc_en rises at 20 ns.
@@ -25,7 +26,7 @@ vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
-tran 70p 1.3u 0 70p
+tran 111p 1.3u 0 111p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -1,14 +1,17 @@
-Echtap fast-mode acquisition, 900 MHz tone from -20 to -4 dBm
+Echtap fast-mode attack and release, 900 MHz tone from -20 to -4 dBm and back
 .include spice/echtap.spice
 .include benches/fixture.inc
-* SPICE's usual relative tolerance and sixteen steps a carrier period: together they halve the
-* run time, and the settled level agrees within 0.01 dB with 1e-4 and 22 steps (level bench at tt)
+* SPICE's usual relative tolerance and ten steps a carrier period. At tt the level bench settles
+* to -10.134 dBm with ten steps, -10.138 dBm with sixteen and -10.173 dBm with eight, and with
+* 1e-4 and 22 steps it agreed with sixteen within 0.01 dB; ten take 0.65 of sixteen's time.
 .option reltol=1e-3
 .param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
 * source EMF in volts peak, differential, for a given available power into 100 ohm
 * The operating point has no carrier, so the integrator starts on its rail. The step waits
-* 1.1 us, which lets the loop level the first tone at every corner.
-.param f0=0.9e9 t_step=1.1u
+* 1.1 us, which lets the loop level the first tone at every corner. The tone falls back to
+* -20 dBm at 2.3 us, and the release is judged over the 1.6 us after it, because at slow_cold the
+* level is still 1 dB low 1 us after the fall.
+.param f0=0.9e9 t_step=1.1u t_fall=2.3u
 .param emf_low={2*sqrt(2*100*1e-3*10**(-20/10))}
 .param emf_high={2*sqrt(2*100*1e-3*10**(-4/10))}
 
@@ -16,19 +19,22 @@ vsupply vdd 0 {vdd}
 
 * the step is added in phase, at a whole number of carrier periods
 vsp1 sp1 0 sin(0 {emf_low/2} {f0})
-vsp2 srcp sp1 sin(0 {(emf_high-emf_low)/2} {f0} {t_step})
+vsp2 sp2 sp1 sin(0 {(emf_high-emf_low)/2} {f0} {t_step})
+vsp3 srcp sp2 sin(0 {-(emf_high-emf_low)/2} {f0} {t_fall})
 vsn1 sn1 0 sin(0 {-emf_low/2} {f0})
-vsn2 srcn sn1 sin(0 {-(emf_high-emf_low)/2} {f0} {t_step})
+vsn2 sn2 sn1 sin(0 {-(emf_high-emf_low)/2} {f0} {t_step})
+vsn3 srcn sn2 sin(0 {(emf_high-emf_low)/2} {f0} {t_fall})
 vmark mark 0 pwl(0 0 {t_step} 0 {t_step+1p} 1)
+vfall fall 0 pwl(0 0 {t_fall} 0 {t_fall+1p} 1)
 vcarrier carrier 0 dc {f0}
 
-.save v(outp) v(outn) v(mark) v(carrier) v(vctrl) v(vdd)
+.save v(outp) v(outn) v(mark) v(fall) v(carrier) v(vctrl) v(vdd)
 .save v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
-tran 70p 2.3u 0 70p
+tran 111p 3.9u 0 111p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt vout mark v(carrier) v(vctrl) v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
+wrdata settle.txt vout mark fall v(carrier) v(vctrl) v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
 .endc
 .end

@@ -177,7 +177,7 @@ others are the specification's. A finding whose cover still misses stands in ``s
      - A 16 dB fall settled in 0.96 to 1.03 us.
      - The steeper detector gives more error current on the way down. A 7 pF Miller capacitor
        was tried and taken back, because it cost the loop's stability margin.
-     - ``windup`` bench, row release (ours, stretch).
+     - ``settle`` bench, row release (ours, stretch), after the same tone falls back by 16 dB.
    * - V9
      - vcm charged the driver's coupling capacitors through 1.1 kohm, so pair Vce reached 1.78 V
        at power-up.

@@ -87,8 +87,13 @@ def overshoot_share(time, level_db, t_step, final_window=100e-9):
     return 100.0 * overshoot / excursion
 
 
-def law_error(vctrl, gain_db, span_db=18.0):
-    """Largest deviation of gain in dB from a straight line in vctrl over the central span_db."""
+def law_error(vctrl, gain_db, span_db=18.0, step=None):
+    """Largest deviation of gain in dB from a straight line in vctrl over the central span_db.
+
+    With step, the sweep may leave out points outside the central span, but the span itself must
+    be sampled every step, with one sampled point beyond each of its ends, so that no point of the
+    law falls into a gap.
+    """
     vctrl, gain_db = np.asarray(vctrl, float), np.asarray(gain_db, float)
     _check(vctrl, gain_db)
     top, bottom = float(np.max(gain_db)), float(np.min(gain_db))
@@ -98,6 +103,13 @@ def law_error(vctrl, gain_db, span_db=18.0):
     inside = np.abs(gain_db - centre) <= span_db / 2
     if inside.sum() < 3:
         raise MeasureError("fewer than three points in the central span")
+    if step is not None:
+        low, high = float(np.min(vctrl[inside])) - step, float(np.max(vctrl[inside])) + step
+        near = np.sort(vctrl[(vctrl > low - step / 2) & (vctrl < high + step / 2)])
+        if (not np.isclose(near[0], low, rtol=0, atol=step / 100)
+                or not np.isclose(near[-1], high, rtol=0, atol=step / 100)
+                or not np.allclose(np.diff(near), step, rtol=0, atol=step / 100)):
+            raise MeasureError(f"the central span and a point beyond each end are not sampled every {step:g} V")
     slope, offset = np.polyfit(vctrl[inside], gain_db[inside], 1)
     return float(np.max(np.abs(gain_db[inside] - (slope * vctrl[inside] + offset)))), float(slope)
 

@@ -13,6 +13,7 @@ from . import measure, netlist
 from .table import read_table
 
 GAIN_FREQUENCIES = (0.8e9, 1.9e9, 2.7e9)
+GAIN_STEP_V = 0.02
 SETPOINT_DBM = -10.0
 
 
@@ -29,7 +30,7 @@ def gain(folder):
     for frequency in GAIN_FREQUENCIES:
         vctrl, s21 = at_frequency(columns, frequency, "vctrl_v", "s21_db")
         order = np.argsort(vctrl)
-        error, slope = measure.law_error(vctrl[order], s21[order])
+        error, slope = measure.law_error(vctrl[order], s21[order], step=GAIN_STEP_V)
         errors.append(error)
         if frequency == GAIN_FREQUENCIES[-1]:
             top, bottom, law_slope = float(np.max(s21)), float(np.min(s21)), slope
@@ -41,11 +42,11 @@ def s11(folder):
     return {"max_db": float(np.max(columns["s11_db"]))}
 
 
-def marked(columns):
-    """Time at which the deck's marker column first rises through one half."""
-    found = measure.crossings(columns["time"], columns["mark"], 0.5)
+def marked(columns, name="mark"):
+    """Time at which one of the deck's marker columns first rises through one half."""
+    found = measure.crossings(columns["time"], columns[name], 0.5)
     if not found:
-        raise measure.MeasureError("the marker never rises")
+        raise measure.MeasureError(f"the marker {name} never rises")
     return found[0]
 
 
@@ -92,10 +93,19 @@ def levelled(final, limit_db=1.0):
 
 
 def settle(folder):
-    time, level_db, step, columns = level(folder, "settle.txt", vce_columns())
-    settle_s, overshoot, final = measure.settling(time, level_db, step)
+    """Attack after the input rises at the marker, and release after it falls back at the fall marker."""
+    time, level_db, step, columns = level(folder, "settle.txt", vce_columns() + ("fall",))
+    fall = marked(columns, "fall")
+    if fall <= step:
+        raise measure.MeasureError("the input falls before it rises")
+    # each level spans one carrier period, so the attack's record stops a period before the fall
+    attack = time < fall - 1 / float(columns["v(carrier)"][0])
+    settle_s, overshoot, final = measure.settling(time[attack], level_db[attack], step)
     levelled(final)
-    return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final, "vce_max_v": signal_path_vce(columns)}
+    release_s, _, released = measure.settling(time, level_db, fall)
+    levelled(released)
+    return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final, "release_us": release_s * 1e6,
+            "vce_max_v": signal_path_vce(columns)}
 
 
 def settled_level(time, level_db, window):

@@ -113,6 +113,39 @@ def test_law_error_of_a_line_with_known_ripple():
         assert slope == pytest.approx(-34.0, abs=1.0)
 
 
+def bench_sweep(skipped=()):
+    """The gain bench's vctrl points, less any skipped ranges."""
+    vctrl = np.round(np.arange(0.2, 1.2001, 0.02), 6)
+    taken = (vctrl < 0.2201) | ((vctrl > 0.3599) & (vctrl < 1.1401)) | (vctrl > 1.1999)
+    for low, high in skipped:
+        taken &= (vctrl < low) | (vctrl > high)
+    return vctrl[taken]
+
+
+def test_law_error_of_the_bench_sweep_matches_the_whole_sweep():
+    # -30 dB/V from 0.2 V puts the central 18 dB between 0.4 and 1.0 V
+    whole = np.linspace(0.2, 1.2, 51)
+    for ripple in (0.3, 0.7):
+        law = lambda v: 14.0 - 30.0 * (v - 0.2) + ripple * np.sin(2 * np.pi * v / 0.25)
+        sparse = bench_sweep()
+        expected, _ = measure.law_error(whole, law(whole), step=0.02)
+        found, _ = measure.law_error(sparse, law(sparse), step=0.02)
+        assert found == pytest.approx(expected, abs=1e-12)
+        assert found == pytest.approx(ripple, abs=0.1)
+
+
+def test_law_error_refuses_a_gap_at_either_end_of_the_span_or_inside_it():
+    # at -25 dB/V the span runs from 0.34 V, into the bench's gap below 0.36 V
+    vctrl = bench_sweep()
+    with pytest.raises(measure.MeasureError):
+        measure.law_error(vctrl, 14.0 - 25.0 * (vctrl - 0.2), step=0.02)
+    for gap in ((1.01, 1.05), (0.59, 0.63)):
+        vctrl = bench_sweep([gap])
+        with pytest.raises(measure.MeasureError):
+            measure.law_error(vctrl, 14.0 - 30.0 * (vctrl - 0.2), step=0.02)
+        assert measure.law_error(vctrl, 14.0 - 30.0 * (vctrl - 0.2))[0] < 1e-9
+
+
 def test_law_error_uses_only_the_central_span():
     vctrl = np.linspace(0.2, 1.2, 51)
     gain = 14.0 - 34.0 * (vctrl - 0.2)

@@ -33,15 +33,19 @@ def level_record(time, level_dbm, carrier):
     return peak * np.sin(2 * np.pi * carrier * time)
 
 
-def write_loop_record(folder, name, level_dbm_of_time, stop=2e-6, step=0.8e-6, carrier=0.9e9, vce=None):
+def write_loop_record(folder, name, level_dbm_of_time, stop=2e-6, step=0.8e-6, carrier=0.9e9, vce=None, fall=None):
     """A loop bench's record: output carrier with the given level, marker at the step, and the
-    signal path's nets (each at a flat 0.5 V unless vce gives a net's waveform)."""
+    signal path's nets (each at a flat 0.5 V unless vce gives a net's waveform); with fall, a
+    second marker column that rises there."""
     time = np.arange(0, stop, 1 / carrier / 24)
     names = ["time", "vout", "mark", "v(carrier)"] + list(VCE_NETS)
     columns = [time, level_record(time, level_dbm_of_time(time), carrier), (time >= step).astype(float),
                np.full_like(time, carrier)]
     for net in VCE_NETS:
         columns.append(vce[net](time) if vce and net in vce else np.full_like(time, 0.5))
+    if fall is not None:
+        names.append("fall")
+        columns.append((time >= fall).astype(float))
     write_table(folder / name, names, columns)
 
 
@@ -49,12 +53,21 @@ def decay_to(final_dbm, step=0.8e-6, start_dbm=6.0, tau=0.1e-6):
     return lambda time: np.where(time < step, -10.0, final_dbm + (start_dbm - final_dbm) * np.exp(-np.clip(time - step, 0, None) / tau))
 
 
+def attack_and_release(attack_tau, release_tau, released_dbm=-10.0, step=0.8e-6, fall=1.6e-6):
+    """16 dB above the setpoint at the step and 16 dB below it at the fall, each decaying back."""
+    attack = decay_to(-10.0, step, 6.0, attack_tau)
+    release = decay_to(released_dbm, fall, -26.0, release_tau)
+    return lambda time: np.where(time < fall, attack(time), release(time))
+
+
 # gain
 
-def write_gain(folder, ripple_by_frequency, outer_ripple=None):
+def write_gain(folder, ripple_by_frequency, outer_ripple=None, skipped=()):
     """A law of -30 dB/V with a given ripple amplitude at each frequency; outer_ripple replaces the
-    ripple outside the central 18 dB."""
+    ripple outside the central 18 dB, and no point is written inside a skipped range of vctrl."""
     vctrl = np.round(np.arange(0.2, 1.2001, 0.02), 6)
+    for low, high in skipped:
+        vctrl = vctrl[(vctrl < low) | (vctrl > high)]
     rows = []
     for v in vctrl:
         for frequency in np.arange(0.8e9, 2.71e9, 0.1e9):
@@ -90,6 +103,20 @@ def test_gain_law_is_judged_over_the_central_18_db_only(tmp_path, monkeypatch, c
     code, printed = run_post(tmp_path, "gain", monkeypatch, capsys)
     assert code == 0
     assert printed["law_error_db"] == pytest.approx(0.2, abs=0.05)
+
+
+def test_gain_figures_of_the_bench_sweep(tmp_path, monkeypatch, capsys):
+    write_gain(tmp_path, {8: 0.2, 19: 0.6, 27: 0.1}, skipped=[(0.23, 0.35), (1.15, 1.19)])
+    code, printed = run_post(tmp_path, "gain", monkeypatch, capsys)
+    assert code == 0
+    assert printed["max_db"] == pytest.approx(14 - 2.7 + 0.1, abs=1e-3)
+    assert printed["law_error_db"] == pytest.approx(0.6, abs=0.05)
+
+
+def test_gain_law_fails_on_a_gap_in_the_central_span(tmp_path, monkeypatch, capsys):
+    for gap in ((0.37, 0.41), (0.69, 0.71), (0.99, 1.03)):
+        write_gain(tmp_path, {}, skipped=[gap])
+        assert run_post(tmp_path, "gain", monkeypatch, capsys)[0] == 1
 
 
 # s11 and noise
@@ -155,22 +182,34 @@ def test_level_error_keeps_its_sign(tmp_path, monkeypatch, capsys):
         assert code == 0 and printed["error_db"] == pytest.approx(final + 10, abs=0.02)
 
 
-def test_settle_of_a_known_record(tmp_path, monkeypatch, capsys):
-    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0))
-    code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
-    assert code == 0
-    assert printed["time_us"] == pytest.approx(0.1 * math.log(16.0), abs=0.01)
-    assert printed["final_dbm"] == pytest.approx(-10.0, abs=0.05)
+def test_settle_attack_and_release_of_a_known_record(tmp_path, monkeypatch, capsys):
+    # 16 dB out, back within 1 dB after tau * ln 16; the two time constants differ so a swap shows
+    for attack_tau, release_tau in ((0.1e-6, 0.05e-6), (0.05e-6, 0.1e-6)):
+        write_loop_record(tmp_path, "settle.txt", attack_and_release(attack_tau, release_tau), stop=2.8e-6, fall=1.6e-6)
+        code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
+        assert code == 0
+        assert printed["time_us"] == pytest.approx(1e6 * attack_tau * math.log(16.0), abs=0.01)
+        assert printed["release_us"] == pytest.approx(1e6 * release_tau * math.log(16.0), abs=0.01)
+        assert printed["final_dbm"] == pytest.approx(-10.0, abs=0.05)
 
 
 def test_settle_fails_when_the_loop_never_levels(tmp_path, monkeypatch, capsys):
-    write_loop_record(tmp_path, "settle.txt", decay_to(-6.0))
-    code, _ = run_post(tmp_path, "settle", monkeypatch, capsys)
-    assert code == 1
+    write_loop_record(tmp_path, "settle.txt", decay_to(-6.0), stop=2.8e-6, fall=1.6e-6)
+    assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
+    write_loop_record(tmp_path, "settle.txt", attack_and_release(0.1e-6, 0.1e-6, released_dbm=-14.0), stop=2.8e-6,
+                      fall=1.6e-6)
+    assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
+
+
+def test_settle_fails_without_the_fall_marker(tmp_path, monkeypatch, capsys):
+    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), stop=2.8e-6)
+    assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
+    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), stop=2.8e-6, fall=0.5e-6)
+    assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
 
 
 def test_level_refuses_a_record_with_two_carriers(tmp_path, monkeypatch, capsys):
-    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0))
+    write_loop_record(tmp_path, "settle.txt", attack_and_release(0.1e-6, 0.1e-6), stop=2.8e-6, fall=1.6e-6)
     text = (tmp_path / "settle.txt").read_text().splitlines()
     words = text[-1].split()
     words[3] = "1.900000000000e+09"
@@ -189,7 +228,7 @@ def test_signal_path_vce_takes_the_highest_device_first_or_last(tmp_path, monkey
     for case in ({"v(xdut.tail1)": dip(0.1)}, {"v(outn)": dip(0.35)}):
         nets = {"v(xdut.xbuffer.fcol)": collector, "v(xdut.vgap)": loads, "v(xdut.vgan)": loads, "v(outp)": lambda t: np.full_like(t, 0.75),
                 "v(outn)": lambda t: np.full_like(t, 0.75)} | case
-        write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), vce=nets)
+        write_loop_record(tmp_path, "settle.txt", attack_and_release(0.1e-6, 0.1e-6), stop=2.8e-6, fall=1.6e-6, vce=nets)
         code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
         assert code == 0 and printed["vce_max_v"] == pytest.approx(1.45, abs=1e-6)
 
