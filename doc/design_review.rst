@@ -82,7 +82,8 @@ not yet built is marked open and stands in ``signoff/pending``.
        corners.
      - costs CI time
      - Vce from a 30 ns open-loop run, AGC from a 0.1 us supply ramp, tmax in every transient.
-     - CI wall time, recorded with each landing.
+     - CI wall and CPU time, recorded with each landing. Open: a whole run takes 248
+       CPU-minutes against about 150, and is listed in ``signoff/pending``.
 
 Second review
 -------------
@@ -178,6 +179,8 @@ others are the specification's. A finding whose cover still misses stands in ``s
      - The steeper detector gives more error current on the way down. A 7 pF Miller capacitor
        was tried and taken back, because it cost the loop's stability margin.
      - ``settle`` bench, row release (ours, stretch), after the same tone falls back by 16 dB.
+       Judged against the level 1.6 us after the fall, the release is 0.955 us at slow_cold,
+       where the windup bench had judged it against the level 1 us after the fall (0.822 us).
    * - V9
      - vcm charged the driver's coupling capacitors through 1.1 kohm, so pair Vce reached 1.78 V
        at power-up.
