@@ -140,7 +140,8 @@ others are the specification's. A finding whose cover still misses stands in ``s
        loads that hold the detector gain up at 85 C.
      - Row level_mismatch on the whole transistor chain (``level`` bench, 10 samples a corner in
        CI, 30 a corner as ``make level-mismatch``). The balance bench stays as a block bench.
-       Open: sample 1 levels 1.26 dB high at fast_hot, and the row is listed in
+       Open: sample 1 levels 1.29 dB high at fast_hot, and over 30 samples a corner sample 19
+       misses too (1.22 dB), as recorded in ``doc/level_mismatch.rst``. The row is listed in
        ``signoff/pending``. Three attempts and the split of the spread by device group are in
        ``doc/failures``.
    * - V2

@@ -113,7 +113,7 @@ Longer runs are make targets whose results are recorded in `doc/`:
 
 | command | what it runs |
 |---|---|
-| `make level-mismatch` | the whole-chain level bench over 30 mismatch samples at each corner, where CI runs 10 |
+| `make level-mismatch` | the whole-chain level bench over 30 mismatch samples at each corner, where CI runs 10 (`doc/level_mismatch.rst`) |
 | `make blocks` | the block benches of every leaf cell at the three sign-off corners |
 | `make crossings` | each block's shortest bench at ss, 85 C and 1.71 V, at ff, -40 C and 1.71 V, and with the passives at both extremes |
 | `make iip3` | the stretch two-tone bench on its own |
