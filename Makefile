@@ -55,7 +55,7 @@ test: netlist pytest signoff
 iip3: netlist venv
 	signoff sim signoff/echtap.toml iip3
 
-# the level over 30 mismatch samples a corner, where CI runs 10; about 2 CPU-hours
+# the level over 30 mismatch samples a corner, where CI runs 10; about 2.5 CPU-hours (19.5 min on 8 cores)
 level-mismatch: netlist venv
 	signoff sim signoff/echtap.toml level --samples 30 --out build/level-mismatch > build/level-mismatch.log 2>&1; \
 		status=$$?; cat build/level-mismatch.log; exit $$status
