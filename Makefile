@@ -70,9 +70,9 @@ blocks crossings: netlist venv
 		--corner ss_hot$(COMMA)ff_cold_low$(COMMA)passives_wcs$(COMMA)passives_bcs) --out build/$@ > build/$@.log 2>&1; \
 		status=$$?; cat build/$@.log; exit $$status
 
-# README results table from the last signoff run
+# README results table from the last signoff run; RUN names that run in the table's first line
 results: venv
-	$(PYTHON) -m echtap.results build/signoff/echtap/spec/values.csv signoff/echtap.limits.toml signoff/echtap.toml README.md
+	RESULTS_RUN="$(RUN)" $(PYTHON) -m echtap.results build/signoff/echtap/spec/values.csv signoff/echtap.limits.toml signoff/echtap.toml README.md
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ between its two result markers is replaced, otherwise it is printed.
 """
 
 import csv
+import os
 import re
 import sys
 import tomllib
@@ -64,8 +65,9 @@ def netlists(values_path):
         return sorted({record["netlist"] for record in csv.DictReader(handle)})
 
 
-def markdown(table, run, kinds):
-    lines = [f"Figures from `{run}`, simulated from the {' and '.join(kinds)} netlists.", "",
+def markdown(table, run, kinds, source=None):
+    origin = f" in {source}" if source else ""
+    lines = [f"Figures from `{run}`{origin}, simulated from the {' and '.join(kinds)} netlists.", "",
              "| row | limit | unit | typical | worst | where | runs | status |", "|---|---|---|---|---|---|---|---|"]
     for name, limit, unit, typical, worst, where, count, status in table:
         shown = [f"{value:.3g}" if value is not None else "" for value in (typical, worst)]
@@ -87,7 +89,9 @@ def main(argv):
         return 2
     readme = argv[-1] if argv[-1].endswith(".md") else None
     limits = [path for path in argv[1:] if path.endswith(".toml")]
-    text = markdown(rows(argv[0], limits), "signoff run signoff/echtap.toml", netlists(argv[0]))
+    # RESULTS_RUN names the run that wrote the values, such as a clean-clone CI run of one commit
+    text = markdown(rows(argv[0], limits), "signoff run signoff/echtap.toml", netlists(argv[0]),
+                    os.environ.get("RESULTS_RUN"))
     if readme:
         replace(readme, text)
     else:

@@ -27,6 +27,14 @@ def test_readme_table_replaced_between_markers(tmp_path):
     assert "simulated from the schematic netlists" in text
 
 
+def test_readme_table_names_its_run(tmp_path, monkeypatch):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{results.BEGIN}\n{results.END}\n")
+    monkeypatch.setenv("RESULTS_RUN", "the clean-clone CI run of abc1234")
+    assert results.main([str(CASES / "values.csv"), str(CASES / "limits.toml"), str(readme)]) == 0
+    assert "Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of abc1234, simulated" in readme.read_text()
+
+
 def test_garbled_values_and_missing_markers_fail(tmp_path):
     bad = tmp_path / "values.csv"
     bad.write_text("row,corner,value\ngain_max,tt,1\n")

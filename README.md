@@ -26,7 +26,7 @@ run`, and only `signoff run` decides what is signed off. Rows still open are lis
 reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Figures from `signoff run signoff/echtap.toml`, simulated from the schematic netlists.
+Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of commit 5d30aea, simulated from the schematic netlists.
 
 | row | limit | unit | typical | worst | where | runs | status |
 |---|---|---|---|---|---|---|---|
