@@ -13,3 +13,7 @@ tighter tolerance this start gives a recovery of 0.822 us at slow_cold, as the s
 after a 16 dB fall from a levelled loop, a stretch row, is judged in the settle bench instead,
 after its tone falls back from -4 to -20 dBm, where the usual tolerance gives 0.652 us at fast_hot
 against 0.678 us in the windup bench at 1e-4.
+
+The windup bench had judged that release against the level over 0.9 to 1 us after the fall, while
+the level was still climbing at slow_cold, which gave 0.822 us. Against the level 1.6 us after
+the fall the release at slow_cold is 0.955 us.
