@@ -5,26 +5,28 @@ Echtap tracking in slow mode after fast acquisition, -12 dBm at 900 MHz, setpoin
 * to -10.134 dBm with ten steps, -10.138 dBm with sixteen and -10.173 dBm with eight, and with
 * 1e-4 and 22 steps it agreed with sixteen within 0.01 dB; ten take 0.65 of sixteen's time.
 .option reltol=1e-3
-* The carrier is on from the start and the fast loop acquires from its floor, at -20 dBm for
-* the first 0.3 us as in the stability bench; fast falls at 1 us, once the fast loop has levelled
-* at every corner, and the slow loop then holds the level.
-.param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1u
+.param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=20n fast_v={vdd} slow_from_s=0.6u
+* The run starts in manual mode with vctrl held where the loop settles on the -12 dBm tone: the
+* level bench's settled vctrl over its samples averages 0.786 V at tt (27 C), 0.83 V at slow_cold
+* (-40 C) and 0.74 V at fast_hot (85 C), which this line follows within 5 mV. The loop takes over
+* at 20 ns.
+.include benches/preset.inc
+bvpre vpre 0 v = 0.786 - 0.72m * (temper - 27)
+* Fast falls at 0.6 us, once the fast loop has levelled at every corner, and the slow loop then
+* holds the level.
 .param f0=0.9e9
 .param emf={2*sqrt(2*100*1e-3*10**(-12/10))}
-.param emf_start={2*sqrt(2*100*1e-3*10**(-20/10))}
 
 vsupply vdd 0 {vdd}
 
-vsp0 sp0 0 sin(0 {emf_start/2} {f0})
-vsp srcp sp0 sin(0 {(emf-emf_start)/2} {f0} 0.3u)
-vsn0 sn0 0 sin(0 {-emf_start/2} {f0})
-vsn srcn sn0 sin(0 {-(emf-emf_start)/2} {f0} 0.3u)
-vmark mark 0 pwl(0 0 1u 0 {1u+1p} 1)
+vsp srcp 0 sin(0 {emf/2} {f0})
+vsn srcn 0 sin(0 {-emf/2} {f0})
+vmark mark 0 pwl(0 0 0.6u 0 {0.6u+1p} 1)
 vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
-tran 111p 3.6u 0 111p
+tran 111p 3.2u 0 111p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

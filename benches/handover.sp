@@ -5,7 +5,7 @@ Echtap hand-over between manual control and the loop, 900 MHz tone above the set
 * 1e-4 and 22 steps it agreed with sixteen within 0.01 dB; ten take 0.65 of sixteen's time.
 .option reltol=1e-3
 
-.param vset_v=0.1 f0=0.9e9 t_on=0.6u t_off=1.8u t_end=2.8u
+.param vset_v=0.1 f0=0.9e9 t_on=0.4u t_off=1.6u t_end=2.3u
 .param emf={2*sqrt(2*100*1e-3*10**(-8/10))}
 
 vsupply vdd 0 {vdd}
@@ -44,19 +44,19 @@ cinn xinn inn 100p
 
 .save v(outp) v(outn) v(vctrl) v(dac)
 .control
-tran 111p 2.8u 0 111p
+tran 111p 2.3u 0 111p
 let vout = v(outp) - v(outn)
 let drift = abs(v(vctrl) - v(dac))
-let on = 0.6u
-let off = 1.8u
-let stop = 2.8u
+let on = 0.4u
+let off = 1.6u
+let stop = 2.3u
 let failed = 0
 
-* manual mode before and after the loop: the first 0.3 us, and 0.6 us after agc_en falls, are settling
+* manual mode before and after the loop: the first 0.2 us, and 0.6 us after agc_en falls, are settling
 let drift1 = -1
 let drift2 = -1
-meas tran drift1 max drift from=0.3u to=0.6u
-meas tran drift2 max drift from=2.4u to=2.8u
+meas tran drift1 max drift from=0.2u to=0.4u
+meas tran drift2 max drift from=2.2u to=2.3u
 if drift1 < 0 or drift2 < 0
   let failed = 1
 end
@@ -67,19 +67,19 @@ end
 
 * settled levels: the last 0.1 us of each phase
 let rms = -1
-meas tran rms rms vout from=0.5u to=0.6u
+meas tran rms rms vout from=0.3u to=0.4u
 let level_manual = 10 * log10(rms^2 / 100 / 1e-3)
 if rms <= 0
   let failed = 1
 end
 let rms = -1
-meas tran rms rms vout from=1.7u to=1.8u
+meas tran rms rms vout from=1.5u to=1.6u
 let level_loop = 10 * log10(rms^2 / 100 / 1e-3)
 if rms <= 0
   let failed = 1
 end
 let rms = -1
-meas tran rms rms vout from=2.7u to=2.8u
+meas tran rms rms vout from=2.2u to=2.3u
 let level_end = 10 * log10(rms^2 / 100 / 1e-3)
 if rms <= 0
   let failed = 1

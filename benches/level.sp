@@ -7,8 +7,11 @@ Echtap level over mismatch, whole chain, -12 dBm at 900 MHz, setpoint -10 dBm
 .option reltol=1e-3
 * The run starts in manual mode with vctrl held at 0.79 V through the hand-over bench's 10 kohm
 * driver, within about 2.5 dB of where the loop settles at every corner, and agc_en rises at 20 ns.
-* Some samples at fast_hot still fall by about 0.05 dB per 100 ns at 1 us, after a 0.6 dB
-* overshoot near 0.7 us, so the run lasts 1.3 us.
+* Over the 30 samples at the three corners, a run of 1.1 us gives levels within 0.025 dB of those
+* of a run of 1.3 us, and the first 1.0 us of the longer runs gave them within 0.055 dB. A preset
+* that follows the corners' mean settled vctrl with temperature (0.83 V at slow_cold, 0.74 V at
+* fast_hot) did no better over the 20 samples at those corners (0.042 dB at 1.1 us), since the
+* samples spread by about 70 mV about each corner's mean.
 * The loop then has only a few dB to correct, which shortens the run so that mismatch samples fit in
 * CI. The driver stays connected, and the loop's infinite DC gain takes up its few microamps.
 .param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=20n fast_v={vdd} slow_from_s=1
@@ -26,7 +29,7 @@ vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
-tran 111p 1.3u 0 111p
+tran 111p 1.1u 0 111p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

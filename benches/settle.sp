@@ -5,13 +5,15 @@ Echtap fast-mode attack and release, 900 MHz tone from -20 to -4 dBm and back
 * to -10.134 dBm with ten steps, -10.138 dBm with sixteen and -10.173 dBm with eight, and with
 * 1e-4 and 22 steps it agreed with sixteen within 0.01 dB; ten take 0.65 of sixteen's time.
 .option reltol=1e-3
-.param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
+.param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=20n fast_v={vdd} slow_from_s=1
+* The run starts in manual mode with vctrl held at 0.53 V, where the loop settles on the -20 dBm
+* tone at every corner (0.519 V at fast_hot to 0.544 V at tt), and the loop takes over at 20 ns.
+* The step comes at 0.5 us. The tone falls back to -20 dBm at 1.7 us, and the release is judged
+* over the 1.6 us after it, because at slow_cold the level is still 1 dB low 1 us after the fall.
+.include benches/preset.inc
+vvpre vpre 0 dc 0.53
+.param f0=0.9e9 t_step=0.5u t_fall=1.7u
 * source EMF in volts peak, differential, for a given available power into 100 ohm
-* The operating point has no carrier, so the integrator starts on its rail. The step waits
-* 1.1 us, which lets the loop level the first tone at every corner. The tone falls back to
-* -20 dBm at 2.3 us, and the release is judged over the 1.6 us after it, because at slow_cold the
-* level is still 1 dB low 1 us after the fall.
-.param f0=0.9e9 t_step=1.1u t_fall=2.3u
 .param emf_low={2*sqrt(2*100*1e-3*10**(-20/10))}
 .param emf_high={2*sqrt(2*100*1e-3*10**(-4/10))}
 
@@ -31,7 +33,7 @@ vcarrier carrier 0 dc {f0}
 .save v(outp) v(outn) v(mark) v(fall) v(carrier) v(vctrl) v(vdd)
 .save v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
-tran 111p 3.9u 0 111p
+tran 111p 3.3u 0 111p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

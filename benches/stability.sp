@@ -5,30 +5,30 @@ Echtap fast-mode loop stability, +2 dB input step at the setpoint
 * to -10.134 dBm with ten steps, -10.138 dBm with sixteen and -10.173 dBm with eight, and with
 * 1e-4 and 22 steps it agreed with sixteen within 0.01 dB; ten take 0.65 of sixteen's time.
 .option reltol=1e-3
-.param vset_v=0.1 agc_from_v={vdd} agc_v={vdd} agc_on_s=0 fast_v={vdd} slow_from_s=1
-* The operating point has no carrier, so the integrator starts on its rail. The tone starts at
-* -20 dBm and rises to -12 dBm at 0.3 us, because -12 dBm at maximum gain from the first instant
-* stopped SPICE on 'timestep too small' at 5.6 ns at fast_hot with ten steps a period. The step
-* waits until 1.1 us, which lets the loop level the tone at every corner.
-.param f0=0.9e9 t_start=0.3u t_step=1.1u
-.param emf_start={2*sqrt(2*100*1e-3*10**(-20/10))}
+.param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=20n fast_v={vdd} slow_from_s=1
+* The run starts in manual mode with vctrl held where the loop settles on the -12 dBm tone: the
+* level bench's settled vctrl over its samples averages 0.786 V at tt (27 C), 0.83 V at slow_cold
+* (-40 C) and 0.74 V at fast_hot (85 C), which this line follows within 5 mV. The loop takes over
+* at 20 ns.
+.include benches/preset.inc
+bvpre vpre 0 v = 0.786 - 0.72m * (temper - 27)
+* The step comes at 0.6 us, once the loop has levelled the tone at every corner.
+.param f0=0.9e9 t_step=0.6u
 .param emf_low={2*sqrt(2*100*1e-3*10**(-12/10))}
 .param emf_high={2*sqrt(2*100*1e-3*10**(-10/10))}
 
 vsupply vdd 0 {vdd}
 
-vsp0 sp0 0 sin(0 {emf_start/2} {f0})
-vsp1 sp1 sp0 sin(0 {(emf_low-emf_start)/2} {f0} {t_start})
+vsp1 sp1 0 sin(0 {emf_low/2} {f0})
 vsp2 srcp sp1 sin(0 {(emf_high-emf_low)/2} {f0} {t_step})
-vsn0 sn0 0 sin(0 {-emf_start/2} {f0})
-vsn1 sn1 sn0 sin(0 {-(emf_low-emf_start)/2} {f0} {t_start})
+vsn1 sn1 0 sin(0 {-emf_low/2} {f0})
 vsn2 srcn sn1 sin(0 {-(emf_high-emf_low)/2} {f0} {t_step})
 vmark mark 0 pwl(0 0 {t_step} 0 {t_step+1p} 1)
 vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
 .control
-tran 111p 2.1u 0 111p
+tran 111p 1.6u 0 111p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -140,10 +140,10 @@ others are the specification's. A finding whose cover still misses stands in ``s
        loads that hold the detector gain up at 85 C.
      - Row level_mismatch on the whole transistor chain (``level`` bench, 10 samples a corner in
        CI, 30 a corner as ``make level-mismatch``). The balance bench stays as a block bench.
-       Open: sample 1 levels 1.29 dB high at fast_hot, and over 30 samples a corner sample 19
-       misses too (1.22 dB), as recorded in ``doc/level_mismatch.rst``. The row is listed in
-       ``signoff/pending``. Three attempts and the split of the spread by device group are in
-       ``doc/failures``.
+       Open: sample 1 levels 1.30 dB high at fast_hot, and over 30 samples a corner sample 19
+       misses too (1.22 dB), as recorded in *Level over mismatch, 30 samples a corner*. The row
+       is listed in ``signoff/pending``. Three attempts and the split of the spread by device
+       group are in the design failure notes.
    * - V2
      - gain_law ran its samples at tt only, and each interpolator tap was one device, so mismatch
        doubled the law error.
@@ -175,6 +175,8 @@ others are the specification's. A finding whose cover still misses stands in ``s
      - After windup at the top rail vctrl took 1.4 us to come back into range.
      - A clamp at the top of vctrl (VBE plus a PTAT drop, near 1.3 V) lifts x before it winds up.
      - ``windup`` bench, row windup_recovery (ours), and vce_windup (ours) for the +2 dBm input.
+       Open: with the off taps in their DC state, as after a long stay at minimum gain, the
+       recovery takes 1.03 us at fast_hot, and the row is listed in ``signoff/pending``.
    * - V8
      - A 16 dB fall settled in 0.96 to 1.03 us.
      - The steeper detector gives more error current on the way down. A 7 pF Miller capacitor
@@ -198,7 +200,7 @@ others are the specification's. A finding whose cover still misses stands in ``s
      - Switching fast low kicked the level by 0.6 dB.
      - The fast tail is switched at its gate and the integrator mirror keeps its current density
        in both modes.
-     - ``agc_slow`` figure switch_step_db. Open: the step is still 0.5 to 0.8 dB, and is listed
+     - ``agc_slow`` figure switch_step_db. Open: the step is still 0.3 to 0.7 dB, and is listed
        in ``signoff/pending``.
    * - V12
      - Eight one-line slips in the post scripts passed every test.
@@ -242,4 +244,4 @@ Crossings
 
 Each block's shortest bench ran once at ss, 85 C and 1.71 V, at ff, -40 C and 1.71 V, and with
 the passives at wcs and bcs and the transistors typical, by ``make crossings``. The figures are in
-``doc/crossings.rst``.
+*Crossings*.

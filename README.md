@@ -76,8 +76,8 @@ Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of comm
 | detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) of 16 outer and 32 middle unit devices each, rsil loads whose temperature coefficient holds the gain per dB up at 85 C |
 | integrator | undegenerated npn13G2 pair, 24 units a side, tail 20 uA fast and 2 uA slow switched at the mirror gate; PMOS output stage against a 40 uA sink; 7 pF Miller capacitor; windup clamps at the bottom and top of vctrl; agc_en low opens the pair's tail, turns the output stage off both ways and parks its gate on a replica |
 
-The design review of the plan and the tests that cover its findings are in
-`doc/design_review.rst`. Each design failure met on the way has a short note in `doc/failures/`.
+The *Design review* in doc/ lists the findings on the plan and the tests that cover them, and
+each design failure met on the way has a short note of its own under doc/.
 
 ## Pins
 
@@ -113,7 +113,7 @@ Longer runs are make targets whose results are recorded in `doc/`:
 
 | command | what it runs |
 |---|---|
-| `make level-mismatch` | the whole-chain level bench over 30 mismatch samples at each corner, where CI runs 10 (`doc/level_mismatch.rst`) |
+| `make level-mismatch` | the whole-chain level bench over 30 mismatch samples at each corner, where CI runs 10 (recorded in *Level over mismatch, 30 samples a corner*) |
 | `make blocks` | the block benches of every leaf cell at the three sign-off corners |
 | `make crossings` | each block's shortest bench at ss, 85 C and 1.71 V, at ff, -40 C and 1.71 V, and with the passives at both extremes |
 | `make iip3` | the stretch two-tone bench on its own |
