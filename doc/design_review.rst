@@ -140,7 +140,7 @@ others are the specification's. A finding whose cover still misses stands in ``s
        loads that hold the detector gain up at 85 C.
      - Row level_mismatch on the whole transistor chain (``level`` bench, 10 samples a corner in
        CI, 30 a corner as ``make level-mismatch``). The balance bench stays as a block bench.
-       Open: sample 1 levels 1.30 dB high at fast_hot, and over 30 samples a corner sample 19
+       Open: sample 1 levels 1.29 dB high at fast_hot, and over 30 samples a corner sample 19
        misses too (1.22 dB), as recorded in *Level over mismatch, 30 samples a corner*. The row
        is listed in ``signoff/pending``. Three attempts and the split of the spread by device
        group are in the design failure notes.
@@ -173,10 +173,12 @@ others are the specification's. A finding whose cover still misses stands in ``s
      - ``handover`` bench, rows handover_excursion (ours) and its manual_drift_mv figure.
    * - V7
      - After windup at the top rail vctrl took 1.4 us to come back into range.
-     - A clamp at the top of vctrl (VBE plus a PTAT drop, near 1.3 V) lifts x before it winds up.
+     - A clamp at the top of vctrl (VBE plus a PTAT drop, near 1.3 V) lifts x before it winds up,
+       and about 14 nA PTAT keeps each tap mirror alive while its tap is off.
      - ``windup`` bench, row windup_recovery (ours), and vce_windup (ours) for the +2 dBm input.
-       Open: with the off taps in their DC state, as after a long stay at minimum gain, the
-       recovery takes 1.03 us at fast_hot, and the row is listed in ``signoff/pending``.
+       The bench starts with the off taps in their DC state, as after a long stay at minimum
+       gain, where the recovery at fast_hot first took 1.03 us. A keep-alive current in each tap
+       mirror now holds its gates near conduction.
    * - V8
      - A 16 dB fall settled in 0.96 to 1.03 us.
      - The steeper detector gives more error current on the way down. A 7 pF Miller capacitor

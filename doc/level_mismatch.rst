@@ -6,9 +6,9 @@ the -10 dBm setpoint, ten mismatch samples at each sign-off corner in CI. ``make
 level-mismatch`` runs the same level bench over 30 samples at each corner, with the same seeds
 for the first ten, on the schematic netlists, and leaves its log in ``build/level-mismatch.log``.
 It took 19.5 minutes on 8 cores. The figures below are the settled level's error against the
-setpoint, from that run, when the bench ran for 1.3 us. The bench now runs for 1.1 us, which
-moved the levels of the 30 samples that CI runs by at most 0.025 dB (fast_hot sample 1 from
-1.289 to 1.295 dB).
+setpoint, from that run, when the bench ran for 1.3 us. The bench now runs for 1.1 us, and each tap mirror
+of the expgen carries a keep-alive current. Together they moved the levels of the 30 samples
+that CI runs by at most 0.025 dB (fast_hot sample 1 from 1.289 to 1.294 dB).
 
 .. list-table::
    :header-rows: 1

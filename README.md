@@ -71,7 +71,7 @@ Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of comm
 |---|---|
 | attenuator | rppd R-2R ladder per side, 50 ohm series and 100 ohm shunts to vcm, with a separate 100 ohm termination at tap 5, so every tap is 6.02 dB below the last |
 | gm_array | five npn13G2 pairs on one 256 ohm rppd load per side: Nx = 8 on taps 1 to 4, and Nx = 3 on tap 5, whose higher emitter resistance widens the last step; the tap 1 pair carries MIM caps that cancel the feed-through of its collector-base capacitance; vcm sits a PTAT drop of 0.46 V below vdd, and a comparator-driven PMOS charges the driver's coupling capacitors through vcm while the supply ramps |
-| expgen | iref mirrors, a delta-VBE PTAT core of 8 against 64 unit devices with start-up, a five-node rppd chain fed by equal PMOS sources and sunk at its ends through a linear split steered by vctrl, PTAT end currents from PMOS mirrors, a chain level loop, the emitter-coupled interpolator (four unit devices a tap) with collector cascodes, and 1:2 then 1:25 mirrors to the tails (2.5 mA PTAT in all); 150 uA constant for the followers |
+| expgen | iref mirrors, a delta-VBE PTAT core of 8 against 64 unit devices with start-up, a five-node rppd chain fed by equal PMOS sources and sunk at its ends through a linear split steered by vctrl, PTAT end currents from PMOS mirrors, a chain level loop, the emitter-coupled interpolator (four unit devices a tap) with collector cascodes, and 1:2 then 1:25 mirrors to the tails (2.5 mA PTAT in all), each mirror kept alive by about 14 nA PTAT while its tap is off; 150 uA constant for the followers |
 | buffer | npn13G2 emitter followers with 2.4 mA NMOS sinks, 16:1 from the constant reference |
 | detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) of 16 outer and 32 middle unit devices each, rsil loads whose temperature coefficient holds the gain per dB up at 85 C |
 | integrator | undegenerated npn13G2 pair, 24 units a side, tail 20 uA fast and 2 uA slow switched at the mirror gate; PMOS output stage against a 40 uA sink; 7 pF Miller capacitor; windup clamps at the bottom and top of vctrl; agc_en low opens the pair's tail, turns the output stage off both ways and parks its gate on a replica |

@@ -9,5 +9,7 @@ loop's own settling.
 
 The loop benches now start in manual mode with vctrl held where the loop settles, and the loop
 takes over at 20 ns, so both runs are levelled well before their events. At slow_cold the
-overshoot is now 6.5 % and the switch step 0.30 dB. Fast_hot, whose loop had levelled in time,
-gives 15.6 % and 0.71 dB, against 15.1 % and 0.63 dB before.
+overshoot is now 6.2 % and the switch step 0.29 dB. Fast_hot, whose loop had levelled in time,
+gives 15.7 % and 0.71 dB, against 15.1 % and 0.63 dB before (these figures include the tap
+keep-alive of *Slower recovery from the top clamp once the off taps have settled*; without it
+they were 6.5 % and 0.30 dB, and 15.6 %).

@@ -13,6 +13,9 @@ above the setpoint about 1 us after the fall, so the recovery takes 1.03 us agai
 the short stay, where the peak was 0.70 dB. The likely mechanism is the off taps' later turn-on,
 which leaves the loop slewing longer before the gain rises.
 
-The row windup_recovery is open. The fix to try is a small keep-alive current in each tap's
-mirror, so its gate stays near conduction, weighed against the floor current it adds at minimum
-gain.
+Each tap mirror now carries a keep-alive current of about 14 nA PTAT, sunk from the PMOS
+diode's gate (d1 to d5) by a long NMOS on the PTAT bias. It replaces the 0.52 uA tail floors, which
+sat beside the mirrors, and comes back through the 1:2 and 1:25 mirrors as a floor of 0.75 uA
+in each tail (tt). With tap 1 off at vctrl = 1.2 V (tt), d1 now sits 0.30 V below vdd instead
+of 0.04 V, and m1 at 0.42 V instead of 0.20 V. The windup bench recovers in 0.81 us at tt and
+0.82 us at slow_cold and fast_hot.
