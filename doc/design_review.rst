@@ -82,8 +82,14 @@ not yet built is marked open and stands in ``signoff/pending``.
        corners.
      - costs CI time
      - Vce from a 30 ns open-loop run, AGC from a 0.1 us supply ramp, tmax in every transient.
-     - CI wall and CPU time, recorded with each landing. Open: a whole run takes 248
-       CPU-minutes against about 150, and is listed in ``signoff/pending``.
+     - CI wall and CPU time, recorded with each landing. Open: a whole run takes 218
+       CPU-minutes against about 150, and is listed in ``signoff/pending``. Three attempts:
+       ten steps a carrier period and a sparser gain sweep (361 to 248 CPU-minutes); loop runs
+       that start from a vctrl preset and end sooner (248 to 218); and nodesets for the gain
+       sweep's operating points, taken from a converged one, which let direct Newton converge
+       in 15 iterations at their own vctrl but fell back to gmin stepping at 16, 27 and 41 of the
+       43 points at tt, fast_hot and slow_cold, for about a quarter of the time at tt only, so
+       they were not kept.
 
 Second review
 -------------

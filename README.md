@@ -26,43 +26,43 @@ run`, and only `signoff run` decides what is signed off. Rows still open are lis
 reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of commit 5d30aea, simulated from the schematic netlists.
+Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of commit 8098a65, simulated from the schematic netlists.
 
 | row | limit | unit | typical | worst | where | runs | status |
 |---|---|---|---|---|---|---|---|
 | gain_max | at least 12 | dB | 14.9 | 14.2 | slow_cold | 3 | met |
-| gain_min | at most -8 | dB | -11.1 | -10.4 | fast_hot | 3 | met |
-| gain_law | at most 1.5 | dB | 0.639 | 0.822 | slow_cold sample 14 | 90 | met |
+| gain_min | at most -8 | dB | -11 | -10.3 | fast_hot | 3 | met |
+| gain_law | at most 1.5 | dB | 0.634 | 0.818 | slow_cold sample 14 | 90 | met |
 | s11 | at most -10 | dB | -22.3 | -20.3 | fast_hot | 3 | met |
 | noise_figure | at most 10 | dB | 7.12 | 7.58 | fast_hot | 3 | met |
-| settle_time | at most 1 | us | 0.333 | 0.611 | slow_cold | 3 | met |
-| settle_overshoot | at most 2 | dB | 0.0255 | 1.27 | fast_hot | 3 | met |
+| settle_time | at most 1 | us | 0.33 | 0.57 | slow_cold | 3 | met |
+| settle_overshoot | at most 2 | dB | 0.398 | 1.3 | fast_hot | 3 | met |
 | speed_ratio | at least 8 and at most 12 |  |  |  |  | 0 | not measured |
 | power | at most 16 | mW | 14.5 | 14.5 | tt | 1 | met |
-| iip3 | at least -5 | dBm | 14.4 | 13.4 | slow_cold | 3 | met (stretch) |
+| iip3 | at least -5 | dBm | 13.2 | 12.4 | slow_cold | 3 | met (stretch) |
 | end_taps | at least 0 | mV | 185 | 152 | slow_cold temp=85 | 6 | met |
 | vce | at most 1.5 | V | 1.22 | 1.23 | fast_hot | 3 | met |
-| function_typical | at most 1 | dB | 0.137 | 0.137 | tt | 1 | met |
-| function | at most 1 | dB | 0.137 | 0.279 | slow_cold | 3 | met |
-| loop_stability | at most 20 | % | 1.93 | 16 | slow_cold | 3 | met |
+| function_typical | at most 1 | dB | 0.138 | 0.138 | tt | 1 | met |
+| function | at most 1 | dB | 0.138 | 0.279 | slow_cold | 3 | met |
+| loop_stability | at most 20 | % | 4.31 | 15.7 | fast_hot | 3 | met |
 | integrator_stability | at least 45 | deg | 68.9 | 60.4 | fast_hot | 3 | met |
-| startup | at most 2 | us | 0.00793 | 0.195 | slow_cold | 3 | met |
+| startup | at most 2 | us | 0.00994 | 0.197 | slow_cold | 3 | met |
 | model_agreement | at most 0.5 | dB |  |  |  | 0 | not measured |
 | gain_max_mismatch | at least 12 | dB | 14.4 | 13.8 | slow_cold sample 9 | 90 | met |
-| gain_min_mismatch | at most -8 | dB | -10.5 | -9.82 | fast_hot sample 15 | 90 | met |
+| gain_min_mismatch | at most -8 | dB | -10.5 | -9.79 | fast_hot sample 15 | 90 | met |
 | gain_max_margin | at least 13.5 | dB | 14.4 | 13.8 | slow_cold sample 9 | 90 | met (stretch) |
-| gain_min_margin | at most -9.5 | dB | -10.5 | -9.82 | fast_hot sample 15 | 90 | met (stretch) |
-| function_slow | at most 1 | dB | 0.0404 | 0.0626 | slow_cold | 3 | met |
-| level_mismatch | at least -1 and at most 1 | dB | 0.955 | 1.29 | fast_hot sample 1 | 30 | missed |
+| gain_min_margin | at most -9.5 | dB | -10.5 | -9.79 | fast_hot sample 15 | 90 | met (stretch) |
+| function_slow | at most 1 | dB | 0.0422 | 0.209 | slow_cold | 3 | met |
+| level_mismatch | at least -1 and at most 1 | dB | 0.954 | 1.29 | fast_hot sample 1 | 30 | missed |
 | vce_settle | at most 1.5 | V | 1.22 | 1.23 | fast_hot | 3 | met |
-| vce_power_up | at most 1.5 | V | 1.3 | 1.37 | fast_hot | 3 | met |
+| vce_power_up | at most 1.5 | V | 1.35 | 1.39 | fast_hot | 3 | met |
 | vce_slow_ramp | at most 1.5 | V | 1.22 | 1.32 | slow_cold | 3 | met |
 | output_compression | at least -8 | dBm | -8.16 | -9.57 | slow_cold | 3 | missed (stretch) |
-| level_loop | at least 45 | deg | 83.9 | 70.7 | fast_hot | 3 | met |
-| handover_excursion | at most 1 | dB | 0.00634 | 0.906 | fast_hot | 3 | met |
+| level_loop | at least 45 | deg | 83.9 | 70.8 | fast_hot | 3 | met |
+| handover_excursion | at most 1 | dB | 0.0225 | 0.874 | fast_hot | 3 | met |
 | windup_recovery | at most 1 | us | 0.811 | 0.822 | slow_cold | 3 | met |
-| release | at most 1 | us | 0.785 | 0.955 | slow_cold | 3 | met (stretch) |
-| vce_windup | at most 1.5 | V | 1.25 | 1.27 | fast_hot | 3 | met |
+| release | at most 1 | us | 0.786 | 0.952 | slow_cold | 3 | met (stretch) |
+| vce_windup | at most 1.5 | V | 1.14 | 1.17 | fast_hot | 3 | met |
 <!-- results: end -->
 
 ## Blocks
@@ -106,7 +106,7 @@ simulates every bench at every corner and judges each row of the specification; 
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason.
 
-On 8 cores `make test` takes about 39 minutes and 248 CPU-minutes (clean-clone CI run). That is
+On 8 cores `make test` takes about 30 minutes and 218 CPU-minutes (clean-clone CI run). That is
 over the budget of about 150 CPU-minutes, and is listed in `signoff/pending`.
 
 Longer runs are make targets whose results are recorded in `doc/`:

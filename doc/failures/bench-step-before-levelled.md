@@ -13,3 +13,7 @@ overshoot is now 6.2 % and the switch step 0.29 dB. Fast_hot, whose loop had lev
 gives 15.7 % and 0.71 dB, against 15.1 % and 0.63 dB before (these figures include the tap
 keep-alive of *Slower recovery from the top clamp once the off taps have settled*; without it
 they were 6.5 % and 0.30 dB, and 15.6 %).
+
+The slow-mode level at slow_cold now reads 0.21 dB low, against 0.06 dB before. The earlier run
+ended while the level was still coming back from its 0.82 dB kick and passing the setpoint,
+whereas now it has settled where the slow loop holds it.

@@ -19,3 +19,8 @@ sat beside the mirrors, and comes back through the 1:2 and 1:25 mirrors as a flo
 in each tail (tt). With tap 1 off at vctrl = 1.2 V (tt), d1 now sits 0.30 V below vdd instead
 of 0.04 V, and m1 at 0.42 V instead of 0.20 V. The windup bench recovers in 0.81 us at tt and
 0.82 us at slow_cold and fast_hot.
+
+The larger floor costs a little at minimum gain, most likely in tap 1, which carries it with
+the whole input across it. In the CI run after the change, gain_min at fast_hot rose from -10.4
+to -10.3 dB and the IIP3 at minimum gain fell from 14.4 to 13.2 dBm at tt and from 13.4 to
+12.4 dBm at slow_cold, against at least -5 dBm.
