@@ -6,12 +6,10 @@ Echtap tracking in slow mode after fast acquisition, -12 dBm at 900 MHz, setpoin
 * 1e-4 and 22 steps it agreed with sixteen within 0.01 dB; ten take 0.65 of sixteen's time.
 .option reltol=1e-3
 .param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=20n fast_v={vdd} slow_from_s=0.6u
-* The run starts in manual mode with vctrl held where the loop settles on the -12 dBm tone: the
-* level bench's settled vctrl over its samples averages 0.786 V at tt (27 C), 0.83 V at slow_cold
-* (-40 C) and 0.74 V at fast_hot (85 C), which this line follows within 5 mV. The loop takes over
-* at 20 ns.
+* The run starts in manual mode with vctrl held where the loop settles on the -12 dBm tone, and
+* the loop takes over at 20 ns.
 .include benches/preset.inc
-bvpre vpre 0 v = 0.786 - 0.72m * (temper - 27)
+.include benches/preset_12dbm.inc
 * Fast falls at 0.6 us, once the fast loop has levelled at every corner, and the slow loop then
 * holds the level.
 .param f0=0.9e9
