@@ -11,6 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := attenuator gm_array expgen buffer detector integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NPN_RECORD := build/netlist/npn_nets.inc build/netlist/npn_record.inc
 CONFIGS := $(wildcard signoff/*.toml)
 COMMA := ,
 
@@ -25,7 +26,7 @@ $(VENV)/.installed:
 	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest
 	touch $@
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(NPN_RECORD)
 
 # Many xschem runs starting together can cut a netlist short, so undo stays in memory
 build/netlist/%.spice: xschem/%.sch
@@ -35,6 +36,12 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@grep -qiE '^x\S+ .* (npn13g2|sg13_hv_[np]mos|rppd|rsil|cap_cmim)( |$$)' $@ || \
 		{ echo "netlist of $* has no kit device: xschem did not find the kit's symbols"; rm -f $@; exit 1; }
+	@for cell in $(NETLISTS); do [ -f $$cell ] || exit 0; done; $(MAKE) --no-print-directory $(NPN_RECORD)
+
+# Collector and emitter nets of every npn13G2, saved by the benches that judge Vce, made from the
+# netlists so that they follow every cell. A cell netlisted alone remakes them too.
+$(NPN_RECORD) &: $(NETLISTS) spice/echtap.spice benches/fixture.inc echtap/netlist.py | $(VENV)/.installed
+	$(PYTHON) -m echtap.netlist record build/netlist benches/fixture.inc spice/echtap.spice $(NETLISTS)
 
 sim: netlist venv
 	signoff sim signoff/echtap.toml agc --corner tt

@@ -39,7 +39,7 @@ def test_devices_are_found_through_the_hierarchy():
 
 def test_raw_vectors_and_highest_vce(tmp_path):
     data = netlist.read_raw(CASES / "two_npn.raw")
-    assert data["xdut.mid"] == [0.2, 0.6, 0.1]
+    assert list(data["xdut.mid"]) == [0.2, 0.6, 0.1]
     vce = [np.max(np.asarray(data["vdd"]) - np.asarray(data[e])) for e in ("o", "xdut.mid")]
     assert vce == pytest.approx([1.5, 1.7])
 
