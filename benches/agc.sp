@@ -8,7 +8,7 @@ Echtap levelling from power-up, -12 dBm at 1.9 GHz, setpoint -10 dBm
 * this run, which starts from zero without an operating point: KLU's operating points failed at
 * fast_hot in the level bench (sample 4) and in 22 of the gain bench's 1581.
 .option reltol=1e-3 klu
-* agc_en follows the supply ramp. At slow_cold the level still closes in by about 0.06 dB per
+* agc_en rises at the end of the supply ramp. At slow_cold the level still closes in by 0.06 dB per
 * 100 ns at 1.8 us, so the run lasts 2.3 us before its final 200 ns are averaged.
 .param vset_v=0.1 agc_from_v=0 agc_v={vdd} agc_on_s=0.1u fast_v={vdd} slow_from_s=1
 .param f0=1.9e9
@@ -22,12 +22,13 @@ vmark mark 0 pwl(0 0 0.1u 0 {0.1u+1p} 1)
 vcarrier carrier 0 dc {f0}
 
 .save v(outp) v(outn) v(mark) v(carrier) v(vctrl) v(vdd)
-.save v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
 tran 52p 2.3u 0 52p uic
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata agc.txt vout mark v(carrier) v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5) v(outp) v(outn)
+wrdata agc.txt vout mark v(carrier)
 .endc
+* every npn13G2's collector and emitter into npn.raw, after the run above
+.include build/netlist/npn_record.inc
 .end

@@ -40,7 +40,8 @@ def read(paths):
     """(subcircuits, top-level cards). A subcircuit is (ports, cards).
 
     .include cards are followed, so the netlist of a run folder's deck is read whole. Control
-    blocks are passed over, and .lib cards too, because the kit's models hold no instance of ours.
+    blocks are passed over, and model libraries too (.lib cards and included .lib files), because
+    the kit's models hold no instance of ours.
     """
     subcircuits, top, current = {}, [], None
     pending, seen = [Path(path) for path in paths], set()
@@ -59,7 +60,7 @@ def read(paths):
                 control = False
             elif control:
                 continue
-            elif keyword == ".include":
+            elif keyword == ".include" and not card.rstrip("'\" ").lower().endswith(".lib"):
                 included.append(_included(card, path.parent))
             elif keyword == ".subckt":
                 current = words[1].lower()

@@ -58,18 +58,25 @@ def noise(folder):
     return {"nf_db": measure.noise_figure(density, measure.R_PORT, float(os.environ["SIGNOFF_TEMP"]))}
 
 
-# npn13G2 of the signal path whose nets the loop benches save: (device, [collector, base, emitter])
-SIGNAL_PATH_NPN = [(f"xdut.xgm.xq{tap}{side}", [f"v(xdut.vga{'n' if side == 'p' else 'p'})", "", f"v(xdut.tail{tap})"])
-                   for tap in range(1, 6) for side in "pn"]
-SIGNAL_PATH_NPN += [("xdut.xbuffer.xqfp", ["v(xdut.xbuffer.fcol)", "", "v(outp)"]),
-                    ("xdut.xbuffer.xqfn", ["v(xdut.xbuffer.fcol)", "", "v(outn)"])]
+def every_npn(folder):
+    """Every npn13G2 in the run's own netlist: the deck in the run folder, read with all it includes."""
+    found = netlist.devices([folder / "run.sp"], "npn13g2")
+    if not found:
+        raise measure.MeasureError("no npn13G2 in the netlist")
+    return found
 
 
-def signal_path_vce(columns):
-    """Highest Vce of the gm pairs and followers over a loop bench's whole record."""
-    value, where = measure.highest_vce(columns, SIGNAL_PATH_NPN)
-    print(f"vce: highest at {where}", file=sys.stderr)
-    return value
+def npn_vce(folder, record, found):
+    """Highest Vce of every npn13G2 in `found` over one raw record, which must hold all their nets."""
+    data = netlist.read_raw(folder / record)
+    missing = [net for net in netlist.collector_emitter_nets(found) if net not in data]
+    if missing:
+        lacking = sorted({name for name, nets in found if nets[0] in missing or nets[2] in missing})
+        raise measure.MeasureError(f"{record} lacks {', '.join(missing)}, so {len(lacking)} npn13G2 go unread "
+                                   f"({', '.join(lacking[:3])}{', ...' if len(lacking) > 3 else ''})")
+    value, where = measure.highest_vce(data, found)
+    print(f"vce: {record} highest {value:.4f} V at {where}", file=sys.stderr)
+    return value, data
 
 
 def level(folder, name, needed=()):
@@ -82,10 +89,6 @@ def level(folder, name, needed=()):
     return time, level_db, marked(columns), columns
 
 
-def vce_columns():
-    return tuple(sorted({net for _, nets in SIGNAL_PATH_NPN for net in (nets[0], nets[2])}))
-
-
 def levelled(final, limit_db=1.0):
     """A loop that never reaches the setpoint has no settling time, however still its output is."""
     if abs(final - SETPOINT_DBM) > limit_db:
@@ -94,7 +97,7 @@ def levelled(final, limit_db=1.0):
 
 def settle(folder):
     """Attack after the input rises at the marker, and release after it falls back at the fall marker."""
-    time, level_db, step, columns = level(folder, "settle.txt", vce_columns() + ("fall",))
+    time, level_db, step, columns = level(folder, "settle.txt", ("fall",))
     fall = marked(columns, "fall")
     if fall <= step:
         raise measure.MeasureError("the input falls before it rises")
@@ -105,7 +108,7 @@ def settle(folder):
     release_s, _, released = measure.settling(time, level_db, fall)
     levelled(released)
     return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final, "release_us": release_s * 1e6,
-            "vce_max_v": signal_path_vce(columns)}
+            "vce_max_v": npn_vce(folder, "npn.raw", every_npn(folder))[0]}
 
 
 def settled_level(time, level_db, window):
@@ -114,8 +117,8 @@ def settled_level(time, level_db, window):
 
 
 def agc(folder):
-    time, level_db, _, columns = level(folder, "agc.txt", vce_columns())
-    return settled_level(time, level_db, 200e-9) | {"vce_max_v": signal_path_vce(columns)}
+    time, level_db, _, _ = level(folder, "agc.txt")
+    return settled_level(time, level_db, 200e-9) | {"vce_max_v": npn_vce(folder, "npn.raw", every_npn(folder))[0]}
 
 
 def agc_slow(folder):
@@ -135,9 +138,8 @@ def level_mismatch(folder):
 
 
 def windup(folder):
-    """Highest Vce of the signal path while the largest input holds vctrl at its top clamp."""
-    columns = read_table(folder / "windup.txt", ("time",) + vce_columns())
-    return {"vce_max_v": signal_path_vce(columns)}
+    """Highest Vce of every npn13G2 while the largest input holds vctrl at its top clamp, and after."""
+    return {"vce_max_v": npn_vce(folder, "npn.raw", every_npn(folder))[0]}
 
 
 def stability(folder):
@@ -160,16 +162,33 @@ def startup(folder):
     return {"time_us": 1e6 * measure.settle_to_band(columns["time"], columns["drop"], marked(columns), 0.05, 0.2e-6)}
 
 
+# the vce bench's records: the burst at the +10 dB point, and the two power-ups
+VCE_RECORDS = {"burst_v": "vce.raw", "power_up_v": "power_up.raw", "slow_ramp_v": "slow_ramp.raw"}
+
+
+def acquired(data, record, vdd, window=0.5e-6, drift_v=0.01):
+    """A power-up record must end with the supply at its level and vctrl at rest."""
+    time, vctrl = data["time"], data.get("vctrl")
+    if vctrl is None or "vdd" not in data:
+        raise measure.MeasureError(f"{record} lacks vdd or vctrl")
+    if abs(data["vdd"][-1] - vdd) > 0.01 * vdd:
+        raise measure.MeasureError(f"{record}: the supply ends at {data['vdd'][-1]:.3f} V, not {vdd:.3f} V")
+    final = time >= time[-1] - window
+    if time[-1] - time[0] < 2 * window or np.ptp(vctrl[final]) > drift_v:
+        raise measure.MeasureError(f"{record}: vctrl still moves over the final {window * 1e6:g} us")
+
+
 def vce(folder):
-    """Highest collector-emitter voltage of every npn13G2 in the bench, over the whole record."""
-    data = netlist.read_raw(folder / "vce.raw")
-    found = netlist.devices([folder / "run.sp", Path("benches/fixture.inc"), Path("spice/echtap.spice"),
-                             folder / "cells.spice"], "npn13g2")
-    if not found:
-        raise measure.MeasureError("no npn13G2 in the netlist")
-    worst, where = measure.highest_vce(data, found)
-    print(f"vce: highest at {where}", file=sys.stderr)
-    return {"max_v": worst}
+    """Highest collector-emitter voltage of every npn13G2 in the bench, over each record and all of them."""
+    found = every_npn(folder)
+    if "SIGNOFF_VDD" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_VDD is not set, so the supply's level is unknown")
+    figures = {}
+    for name, record in VCE_RECORDS.items():
+        figures[name], data = npn_vce(folder, record, found)
+        if record != VCE_RECORDS["burst_v"]:
+            acquired(data, record, float(os.environ["SIGNOFF_VDD"]))
+    return {"max_v": max(figures.values())} | figures
 
 
 def iip3(folder):

@@ -63,12 +63,13 @@ def test_missing_raw_fails(tmp_path):
 # device lists and the record includes
 
 def write_chain(folder):
-    """A run deck that includes its cells, with npn13G2 at the top, in a cell and in a cell's cell."""
+    """A run deck that includes its cells and a model library, with npn13G2 at the top, in a cell
+    and in a cell's cell."""
     (folder / "cells.spice").write_text(
         "* cells\n.subckt inner c e vss\nxqi c c e vss npn13G2 Nx=1\n.ends inner\n"
         ".subckt outer top bottom vss\nxqo top mid bottom vss npn13G2 Nx=2\nxin top\n+ mid vss inner\n.ends outer\n")
     (folder / "run.sp").write_text(
-        "title\n.include cells.spice\nxq1 vdd b 0 0 npn13G2 Nx=1\nxdut vdd out 0 outer\n"
+        "title\n.include /nowhere/models.lib\n.include cells.spice\nxq1 vdd b 0 0 npn13G2 Nx=1\nxdut vdd out 0 outer\n"
         ".control\nxq9 this is no card\n.endc\n.end\n")
 
 

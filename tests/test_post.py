@@ -5,10 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from echtap import measure, post
+from echtap import measure, netlist, post
 
 CASES = Path(__file__).parent / "cases"
-VCE_NETS = post.vce_columns()
 
 
 def run_post(folder, bench, monkeypatch, capsys, temp=None):
@@ -28,21 +27,61 @@ def write_table(path, names, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
+def write_raw(path, columns):
+    """A binary raw file as ngspice writes it, from columns by name, time first."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    listing = "".join(f"\t{index}\t{name if name == 'time' else f'v({name})'}\t{'time' if name == 'time' else 'voltage'}\n"
+                      for index, name in enumerate(names))
+    header = (f"Title: test record\nDate: none\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\n"
+              f"No. Points: {points}\nVariables:\n{listing}Binary:\n")
+    path.write_bytes(header.encode() + np.column_stack([columns[name] for name in names]).astype("<f8").tobytes())
+
+
+# npn13G2 of the test run, a gm pair inside the dut, its tail's mirror and a follower at the top,
+# each as (device, collector, emitter, the net that sets its Vce in a record)
+RUN_NPN = [("xdut.xq1", "xdut.loadp", "xdut.tail", "xdut.loadp"), ("xdut.xq2", "xdut.loadn", "xdut.tail", "xdut.loadn"),
+           ("xdut.xmirror.xqm", "xdut.sink", "0", "xdut.sink"), ("xqf", "vdd", "out", "out")]
+
+
+def write_npn_run(folder):
+    """The run folder's deck and cells, as signoff leaves them, holding the devices of RUN_NPN."""
+    (folder / "cells.spice").write_text(
+        "* cells\n.subckt mirror sink vss\nxqm sink bias vss vss npn13G2 Nx=8\nr1 bias vss 1k\n.ends mirror\n"
+        ".subckt dut out vdd vss\nxq1 loadp inp tail vss npn13G2 Nx=8\nxq2 loadn inn tail vss npn13G2 Nx=8\n"
+        "xmirror sink vss mirror\nrt tail sink 10\nrl vdd loadp 256\n.ends dut\n")
+    (folder / "run.sp").write_text("* run at tt\n.include cells.spice\nxdut out vdd 0 dut\n"
+                                   "xqf vdd drive out 0 npn13G2 Nx=4\nvsupply vdd 0 1.8\n.end\n")
+
+
+def npn_record(time, vce=None, extra=None, vdd=1.8):
+    """Nets of RUN_NPN over time, with every device at a Vce of 0.6 V or less, unless vce names a
+    device with its Vce waveform; extra adds or replaces nets, such as a supply ramp."""
+    nets = {"time": time, "vdd": np.full_like(time, vdd), "xdut.tail": np.full_like(time, 0.5),
+            "xdut.loadp": np.full_like(time, 1.1), "xdut.loadn": np.full_like(time, 1.1),
+            "xdut.sink": np.full_like(time, 0.45), "out": np.full_like(time, vdd - 0.6)} | (extra or {})
+    for device, collector, emitter, knob in RUN_NPN:
+        if device in (vce or {}):
+            level = vce[device](time)
+            nets[knob] = nets.get(emitter, 0.0) + level if knob == collector else nets[collector] - level
+    return nets
+
+
 def level_record(time, level_dbm, carrier):
     peak = np.sqrt(2 * 100 * 1e-3 * 10 ** (np.asarray(level_dbm) / 10))
     return peak * np.sin(2 * np.pi * carrier * time)
 
 
 def write_loop_record(folder, name, level_dbm_of_time, stop=2e-6, step=0.8e-6, carrier=0.9e9, vce=None, fall=None):
-    """A loop bench's record: output carrier with the given level, marker at the step, and the
-    signal path's nets (each at a flat 0.5 V unless vce gives a net's waveform); with fall, a
-    second marker column that rises there."""
+    """A loop bench's record: output carrier with the given level, marker at the step, and the run's
+    deck with npn.raw (every device low unless vce gives a device's Vce); with fall, a second
+    marker column that rises there."""
     time = np.arange(0, stop, 1 / carrier / 24)
-    names = ["time", "vout", "mark", "v(carrier)"] + list(VCE_NETS)
+    write_npn_run(folder)
+    write_raw(folder / "npn.raw", npn_record(time, vce))
+    names = ["time", "vout", "mark", "v(carrier)"]
     columns = [time, level_record(time, level_dbm_of_time(time), carrier), (time >= step).astype(float),
                np.full_like(time, carrier)]
-    for net in VCE_NETS:
-        columns.append(vce[net](time) if vce and net in vce else np.full_like(time, 0.5))
     if fall is not None:
         names.append("fall")
         columns.append((time >= fall).astype(float))
@@ -219,29 +258,64 @@ def test_level_refuses_a_record_with_two_carriers(tmp_path, monkeypatch, capsys)
     assert code == 1
 
 
-def test_signal_path_vce_takes_the_highest_device_first_or_last(tmp_path, monkeypatch, capsys):
-    # the first pair's emitter dips to 0.1 V for one moment (Vce 1.45 V), or the follower's
-    # emitter to 0.35 V (Vce 1.45 V) with its collector at 1.8 V; every other device sits lower
-    dip = lambda low: (lambda t: np.where(np.abs(t - 1.2e-6) < 2e-9, low, 0.5))
-    collector = lambda t: np.full_like(t, 1.8)
-    loads = lambda t: np.full_like(t, 1.55)
-    for case in ({"v(xdut.tail1)": dip(0.1)}, {"v(outn)": dip(0.35)}):
-        nets = {"v(xdut.xbuffer.fcol)": collector, "v(xdut.vgap)": loads, "v(xdut.vgan)": loads, "v(outp)": lambda t: np.full_like(t, 0.75),
-                "v(outn)": lambda t: np.full_like(t, 0.75)} | case
-        write_loop_record(tmp_path, "settle.txt", attack_and_release(0.1e-6, 0.1e-6), stop=2.8e-6, fall=1.6e-6, vce=nets)
+def dip(low, at):
+    """A flat Vce of 0.3 V with one 4 ns excursion to `low`."""
+    return lambda t: np.where(np.abs(t - at) < 2e-9, low, 0.3)
+
+
+def test_loop_vce_takes_the_highest_npn_first_or_last(tmp_path, monkeypatch, capsys):
+    # the pair at the top of the netlist reaches 1.45 V, or the follower at its end, while every
+    # other device stays at 1.3 V or below
+    for case in ({"xdut.xq1": dip(1.45, 1.2e-6), "xqf": dip(1.2, 1.7e-6)},
+                 {"xdut.xq2": dip(1.2, 1.2e-6), "xqf": dip(1.45, 1.7e-6)}):
+        write_loop_record(tmp_path, "settle.txt", attack_and_release(0.1e-6, 0.1e-6), stop=2.8e-6, fall=1.6e-6, vce=case)
         code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
+        assert code == 0 and printed["vce_max_v"] == pytest.approx(1.45, abs=1e-6)
+        write_loop_record(tmp_path, "agc.txt", decay_to(-10.0), vce=case | {"xdut.xmirror.xqm": dip(1.3, 1.5e-6)})
+        code, printed = run_post(tmp_path, "agc", monkeypatch, capsys)
         assert code == 0 and printed["vce_max_v"] == pytest.approx(1.45, abs=1e-6)
 
 
 def test_windup_vce_of_a_known_record(tmp_path, monkeypatch, capsys):
-    # the tap 5 pair's emitter dips to 0.05 V while its collectors sit at 1.55 V
-    time = np.linspace(0, 4e-6, 4001)
-    columns = {net: np.full_like(time, 0.5) for net in VCE_NETS} | {"v(xdut.xbuffer.fcol)": np.full_like(time, 1.8)}
-    columns["v(xdut.vgap)"] = columns["v(xdut.vgan)"] = np.full_like(time, 1.55)
-    columns["v(xdut.tail5)"] = np.where(np.abs(time - 3e-6) < 1e-8, 0.05, 0.5)
-    write_table(tmp_path / "windup.txt", ["time"] + list(columns), [time] + list(columns.values()))
+    # the tail mirror, whose emitter is ground, reaches 1.5 V while vctrl sits at its clamp
+    write_npn_run(tmp_path)
+    time = np.linspace(0, 1.8e-6, 1801)
+    write_raw(tmp_path / "npn.raw", npn_record(time, {"xdut.xmirror.xqm": dip(1.5, 0.4e-6)}))
     code, printed = run_post(tmp_path, "windup", monkeypatch, capsys)
     assert code == 0 and printed["vce_max_v"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_loop_vce_fails_when_a_device_goes_unread(tmp_path, monkeypatch, capsys):
+    # npn.raw without the follower's emitter, or a device added to the netlist whose nets it lacks
+    time = np.linspace(0, 1.8e-6, 1801)
+    for bench in ("windup", "agc", "settle"):
+        if bench == "windup":
+            write_npn_run(tmp_path)
+        else:
+            write_loop_record(tmp_path, f"{bench}.txt", attack_and_release(0.1e-6, 0.1e-6), stop=2.8e-6, fall=1.6e-6)
+            time = np.arange(0, 2.8e-6, 1 / 0.9e9 / 24)
+        record = npn_record(time)
+        write_raw(tmp_path / "npn.raw", record)
+        assert run_post(tmp_path, bench, monkeypatch, capsys)[0] == 0
+        write_raw(tmp_path / "npn.raw", {name: value for name, value in record.items() if name != "out"})
+        assert run_post(tmp_path, bench, monkeypatch, capsys)[0] == 1
+        write_raw(tmp_path / "npn.raw", record)
+        with (tmp_path / "cells.spice").open("a") as cells:
+            cells.write(".subckt clamp c vss\nxqc c ref late vss npn13G2 Nx=1\n.ends clamp\n")
+        with (tmp_path / "run.sp").open("a") as run:
+            run.write("xclamp vdd 0 clamp\n")
+        assert run_post(tmp_path, bench, monkeypatch, capsys)[0] == 1
+        (tmp_path / "npn.raw").unlink()
+        assert run_post(tmp_path, bench, monkeypatch, capsys)[0] == 1
+
+
+def test_loop_vce_fails_on_a_truncated_record(tmp_path, monkeypatch, capsys):
+    write_loop_record(tmp_path, "agc.txt", decay_to(-10.0))
+    blob = (tmp_path / "npn.raw").read_bytes()
+    (tmp_path / "npn.raw").write_bytes(blob[:len(blob) // 2])
+    assert run_post(tmp_path, "agc", monkeypatch, capsys)[0] == 1
+    (tmp_path / "npn.raw").write_bytes(blob.replace(b"No. Points:", b"Points:"))
+    assert run_post(tmp_path, "agc", monkeypatch, capsys)[0] == 1
 
 
 def test_stability_overshoot_of_a_known_ring(tmp_path, monkeypatch, capsys):
@@ -277,14 +351,68 @@ def test_startup_is_timed_from_the_marker(tmp_path, monkeypatch, capsys):
 
 # vce and iip3
 
-def test_vce_bench_reads_collector_to_emitter(tmp_path, monkeypatch, capsys):
+def test_npn_vce_reads_collector_to_emitter(tmp_path, capsys):
     # xq3 in the case has its emitter on ground and its base at o, so it reaches 1.8 V from
     # collector to emitter but only 1.5 V from collector to base
     shutil.copy(CASES / "two_npn.spice", tmp_path / "run.sp")
     shutil.copy(CASES / "two_npn.raw", tmp_path / "vce.raw")
-    (tmp_path / "cells.spice").write_text("* no cells\n")
-    code, printed = run_post(tmp_path, "vce", monkeypatch, capsys)
-    assert code == 0 and printed["max_v"] == pytest.approx(1.8)
+    value, _ = post.npn_vce(tmp_path, "vce.raw", post.every_npn(tmp_path))
+    assert value == pytest.approx(1.8)
+
+
+def write_vce_run(folder, burst, power_up, slow_ramp, vdd=1.89, settled=True):
+    """The vce bench's three records, each with one device's Vce waveform, the power-ups ramping
+    the supply and bringing vctrl to rest unless settled is false."""
+    write_npn_run(folder)
+    time = np.linspace(0, 30e-9, 301)
+    write_raw(folder / "vce.raw", npn_record(time, burst, vdd=vdd))
+    for name, stop, ramp, vce in (("power_up", 3e-6, 0.1e-6, power_up), ("slow_ramp", 5e-6, 1e-6, slow_ramp)):
+        time = np.linspace(0, stop, 1001)
+        rest = 1.2e-6 + ramp if settled else stop
+        vctrl = 0.03 + 0.9 * np.clip(1 - time / rest, 0, None)
+        write_raw(folder / f"{name}.raw", npn_record(time, vce, {"vdd": vdd * np.clip(time / ramp, 0, 1), "vctrl": vctrl}))
+
+
+def test_vce_bench_figures_of_known_records(tmp_path, monkeypatch, capsys):
+    # three different peaks on three devices, the netlist's first and last among them, so a record
+    # read for another or a device passed over shows
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    cases = (({"xdut.xq1": dip(1.22, 10e-9)}, {"xqf": dip(1.88, 0.2e-6)}, {"xdut.xmirror.xqm": dip(1.6, 1e-6)}),
+             ({"xqf": dip(1.22, 10e-9)}, {"xdut.xq1": dip(1.6, 0.2e-6)}, {"xdut.xq2": dip(1.88, 1e-6)}))
+    for burst, power_up, slow_ramp in cases:
+        write_vce_run(tmp_path, burst, power_up, slow_ramp)
+        code, printed = run_post(tmp_path, "vce", monkeypatch, capsys)
+        assert code == 0
+        assert printed["burst_v"] == pytest.approx(1.22, abs=1e-6)
+        assert printed["power_up_v"] == pytest.approx(max(power_up.values())(np.array([0.2e-6, 1e-6])).max(), abs=1e-6)
+        assert printed["slow_ramp_v"] == pytest.approx(max(slow_ramp.values())(np.array([0.2e-6, 1e-6])).max(), abs=1e-6)
+        assert printed["max_v"] == pytest.approx(1.88, abs=1e-6)
+
+
+def test_vce_bench_fails_on_a_missing_or_unsettled_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    for record in ("vce.raw", "power_up.raw", "slow_ramp.raw"):
+        write_vce_run(tmp_path, {}, {}, {})
+        (tmp_path / record).unlink()
+        assert run_post(tmp_path, "vce", monkeypatch, capsys)[0] == 1
+    write_vce_run(tmp_path, {}, {}, {}, settled=False)
+    assert run_post(tmp_path, "vce", monkeypatch, capsys)[0] == 1
+    # records whose supply ends at 1.71 V, judged for a 1.89 V run
+    write_vce_run(tmp_path, {}, {}, {}, vdd=1.71)
+    assert run_post(tmp_path, "vce", monkeypatch, capsys)[0] == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert run_post(tmp_path, "vce", monkeypatch, capsys)[0] == 0
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert run_post(tmp_path, "vce", monkeypatch, capsys)[0] == 1
+
+
+def test_vce_bench_fails_when_a_record_lacks_a_device(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    for record in ("vce.raw", "power_up.raw", "slow_ramp.raw"):
+        write_vce_run(tmp_path, {}, {}, {})
+        data = netlist.read_raw(tmp_path / record)
+        write_raw(tmp_path / record, {name: value for name, value in data.items() if name != "xdut.tail"})
+        assert run_post(tmp_path, "vce", monkeypatch, capsys)[0] == 1
 
 
 def test_highest_vce_over_devices_in_both_orders():
@@ -320,11 +448,3 @@ def test_every_post_fails_on_an_empty_run_folder(tmp_path, monkeypatch, capsys):
     for bench in post.BENCHES:
         assert run_post(tmp_path, bench, monkeypatch, capsys, temp=27)[0] == 1
     assert post.main(["nobench"]) == 2
-
-
-def test_loop_post_fails_without_the_signal_path_nets(tmp_path, monkeypatch, capsys):
-    write_loop_record(tmp_path, "agc.txt", decay_to(-10.0))
-    text = (tmp_path / "agc.txt").read_text().splitlines()
-    keep = len(["time", "vout", "mark", "v(carrier)"])
-    (tmp_path / "agc.txt").write_text("\n".join(" " + " ".join(line.split()[:keep]) for line in text) + "\n")
-    assert run_post(tmp_path, "agc", monkeypatch, capsys)[0] == 1
