@@ -36,10 +36,12 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@grep -qiE '^x\S+ .* (npn13g2|sg13_hv_[np]mos|rppd|rsil|cap_cmim)( |$$)' $@ || \
 		{ echo "netlist of $* has no kit device: xschem did not find the kit's symbols"; rm -f $@; exit 1; }
-	@for cell in $(NETLISTS); do [ -f $$cell ] || exit 0; done; $(MAKE) --no-print-directory $(NPN_RECORD)
+	$(if $(filter build/netlist/%.spice,$(MAKECMDGOALS)),@for cell in $(NETLISTS); do [ -f $$cell ] || exit 0; done; \
+		$(MAKE) --no-print-directory $(firstword $(NPN_RECORD)))
 
 # Collector and emitter nets of every npn13G2, saved by the benches that judge Vce, made from the
-# netlists so that they follow every cell. A cell netlisted alone remakes them too.
+# netlists so that they follow every cell. A cell netlisted on its own remakes them at once, and
+# make netlist once all cells are written.
 $(NPN_RECORD) &: $(NETLISTS) spice/echtap.spice benches/fixture.inc echtap/netlist.py | $(VENV)/.installed
 	$(PYTHON) -m echtap.netlist record build/netlist benches/fixture.inc spice/echtap.spice $(NETLISTS)
 
