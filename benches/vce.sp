@@ -1,6 +1,7 @@
 Echtap collector-emitter voltages: a -4 dBm burst at the +10 dB point, and two power-ups with the loop closed
 .include spice/echtap.spice
 .include benches/fixture.inc
+* every npn13G2's collector and emitter, and the nets that the search and the post read
 .include build/netlist/npn_nets.inc
 .save v(srcp) v(srcn) v(vctrl)
 .param vset_v=0.1 agc_from_v=0 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1

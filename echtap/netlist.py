@@ -131,7 +131,8 @@ def write_record(folder, paths, model="npn13g2"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     texts = {"npn_nets.inc": made + saves,
-             "npn_record.inc": made + saves + f".control\nset filetype=binary\nwrite npn.raw {' '.join(nets)}\n.endc\n"}
+             "npn_record.inc": made + "* Goes after the deck's .endc, and writes these nets of its last analysis to npn.raw\n"
+             + saves + f".control\nset filetype=binary\nwrite npn.raw {' '.join(nets)}\n.endc\n"}
     # each file is renamed into place, so a bench starting meanwhile never reads half of one
     for name, text in texts.items():
         partial = folder / f".{name}.partial"
