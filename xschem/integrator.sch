@@ -285,25 +285,6 @@ C {lab_pin.sym} 420 630 0 0 {name=l53 lab=x}
 C {lab_pin.sym} 380 600 0 0 {name=l54 lab=mir}
 C {lab_pin.sym} 420 570 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l56 lab=vdd}
-T {output stage: sources and sinks 40 uA, both halves off in manual mode} 200 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 930 0 0 {name=l57 lab=vctrl}
-C {lab_pin.sym} 180 900 0 0 {name=l58 lab=x}
-C {lab_pin.sym} 220 870 0 0 {name=l59 lab=osrc}
-C {lab_pin.sym} 220 900 0 0 {name=l60 lab=vdd}
-T {4 x mirror: x balanced at 40 uA} 240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MK model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=20 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 870 0 0 {name=l61 lab=vctrl}
-C {lab_pin.sym} 380 900 0 0 {name=l62 lab=kg}
-C {lab_pin.sym} 420 930 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 420 900 0 0 {name=l64 lab=vss}
-T {40 uA sink} 440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=MKE model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 870 0 0 {name=l65 lab=ibias}
-C {lab_pin.sym} 580 900 0 0 {name=l66 lab=agc_en}
-C {lab_pin.sym} 620 930 0 0 {name=l67 lab=kg}
-C {lab_pin.sym} 620 900 0 0 {name=l68 lab=vss}
-T {agc_en low: sink and clamp mirrors off at their gates, so every source stays on vss} 640 840 0 0 0.2 0.2 {}
 T {Miller network} 200 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RZ w=1u l=17.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l73 lab=vctrl}
@@ -312,7 +293,6 @@ T {moves the right-half-plane zero} 240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CM model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1170 0 0 {name=l75 lab=z}
 C {lab_pin.sym} 400 1230 0 0 {name=l76 lab=x}
-T {10 pF: with the steeper detector, 7 pF left 26 % overshoot on the +2 dB step at fast_hot} 440 1140 0 0 0.2 0.2 {}
 T {wire loads} 200 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 1470 0 0 {name=l77 lab=x}
@@ -329,52 +309,6 @@ C {lab_pin.sym} 800 1530 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 1470 0 0 {name=l85 lab=z}
 C {lab_pin.sym} 1000 1530 0 0 {name=l86 lab=vss}
-T {windup clamp: only the current that MR cannot supply to MTH reaches MCD, so the clamp is idle while MO conducts} 200 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1770 0 0 {name=l2001 lab=osrc}
-C {lab_pin.sym} 180 1800 0 0 {name=l2002 lab=x}
-C {lab_pin.sym} 220 1830 0 0 {name=l2003 lab=dlow}
-C {lab_pin.sym} 220 1800 0 0 {name=l2004 lab=vdd}
-T {one MO unit: dlow stays near vdd while MO carries over 16 uA} 240 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MTH model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=2 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 1770 0 0 {name=l2011 lab=dlow}
-C {lab_pin.sym} 380 1800 0 0 {name=l2012 lab=kg}
-C {lab_pin.sym} 420 1830 0 0 {name=l2013 lab=vss}
-C {lab_pin.sym} 420 1800 0 0 {name=l2014 lab=vss}
-T {4 uA threshold, off with the sink} 440 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1800 0 0 {name=MCD model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 1770 0 0 {name=l2021 lab=vdd}
-C {lab_pin.sym} 580 1800 0 0 {name=l2022 lab=dlow}
-C {lab_pin.sym} 620 1830 0 0 {name=l2023 lab=dlow}
-C {lab_pin.sym} 620 1800 0 0 {name=l2024 lab=vdd}
-T {takes what MR cannot supply} 640 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MCM model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 1770 0 0 {name=l2031 lab=vdd}
-C {lab_pin.sym} 780 1800 0 0 {name=l2032 lab=dlow}
-C {lab_pin.sym} 820 1830 0 0 {name=l2033 lab=clamp}
-C {lab_pin.sym} 820 1800 0 0 {name=l2034 lab=vdd}
-T {x2} 840 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1800 0 0 {name=MCN model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 1770 0 0 {name=l2041 lab=clamp}
-C {lab_pin.sym} 980 1800 0 0 {name=l2042 lab=clamp}
-C {lab_pin.sym} 1020 1830 0 0 {name=l2043 lab=vss}
-C {lab_pin.sym} 1020 1800 0 0 {name=l2044 lab=vss}
-T {clamp mirror input} 1040 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=10 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1220 1770 0 0 {name=l2051 lab=x}
-C {lab_pin.sym} 1180 1800 0 0 {name=l2052 lab=clamp}
-C {lab_pin.sym} 1220 1830 0 0 {name=l2053 lab=vss}
-C {lab_pin.sym} 1220 1800 0 0 {name=l2054 lab=vss}
-T {x10: sinks the fast tail with MO near 13 uA} 1240 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=l87 lab=dlow}
-C {lab_pin.sym} 1200 1530 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1800 0 0 {name=MCK model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1770 0 0 {name=l2061 lab=clamp}
-C {lab_pin.sym} 1380 1800 0 0 {name=l2062 lab=ibias}
-C {lab_pin.sym} 1420 1830 0 0 {name=l2063 lab=vss}
-C {lab_pin.sym} 1420 1800 0 0 {name=l2064 lab=vss}
-T {0.13 uA: holds the clamp gate at vss while idle} 1440 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MGS model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -30 0 0 {name=l3300 lab=ibias}
 C {lab_pin.sym} 780 0 0 0 {name=l3301 lab=fast}
@@ -392,7 +326,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l3308 lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=l3309 lab=agc_en}
 C {lab_pin.sym} 1220 30 0 0 {name=l3310 lab=tsw}
 C {lab_pin.sym} 1220 0 0 0 {name=l3311 lab=vss}
-T {agc_en low: pair off, so x stays parked} 1240 -60 0 0 0.2 0.2 {}
+T {agc_en low: pair off, so x stays parked, and the tail runs on in the dummy pair} 1240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MIFP model=sg13_hv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 30 0 0 {name=l3312 lab=fastn}
 C {lab_pin.sym} 1380 0 0 0 {name=l3313 lab=fast}
@@ -403,55 +337,18 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l3316 lab=fastn}
 C {lab_pin.sym} 1580 0 0 0 {name=l3317 lab=fast}
 C {lab_pin.sym} 1620 30 0 0 {name=l3318 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l3319 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MIEP model=sg13_hv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MIEP model=sg13_hv_pmos spiceprefix=X w=8u l=0.5u ng=1 m=1 as=3.84p ad=3.84p ps=16.96u pd=16.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 30 0 0 {name=l3320 lab=enn}
 C {lab_pin.sym} 1780 0 0 0 {name=l3321 lab=agc_en}
 C {lab_pin.sym} 1820 -30 0 0 {name=l3322 lab=vdd}
 C {lab_pin.sym} 1820 0 0 0 {name=l3323 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MIEN model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MIEN model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 -30 0 0 {name=l3324 lab=enn}
 C {lab_pin.sym} 1980 0 0 0 {name=l3325 lab=agc_en}
 C {lab_pin.sym} 2020 30 0 0 {name=l3326 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l3327 lab=vss}
 T {mode inverters} 1440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=MOE model=sg13_hv_pmos spiceprefix=X w=40u l=0.5u ng=1 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 2130 0 0 {name=l3328 lab=osrc}
-C {lab_pin.sym} 780 2100 0 0 {name=l3329 lab=enn}
-C {lab_pin.sym} 820 2070 0 0 {name=l3330 lab=vdd}
-C {lab_pin.sym} 820 2100 0 0 {name=l3331 lab=vdd}
-T {agc_en low: output source off. Wide: 4 mV at 40 uA} 840 2040 0 0 0.2 0.2 {}
-T {park: in manual mode x sits where MO would carry the 40 uA sink current} 200 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 2100 0 0 {name=MPKE model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 2130 0 0 {name=l3332 lab=pksrc}
-C {lab_pin.sym} 180 2100 0 0 {name=l3333 lab=vss}
-C {lab_pin.sym} 220 2070 0 0 {name=l3334 lab=vdd}
-C {lab_pin.sym} 220 2100 0 0 {name=l3335 lab=vdd}
-T {quarter of MOE, always on: same drop} 240 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 2300 0 0 {name=MPK model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 2330 0 0 {name=l3336 lab=park}
-C {lab_pin.sym} 180 2300 0 0 {name=l3337 lab=park}
-C {lab_pin.sym} 220 2270 0 0 {name=l3338 lab=pksrc}
-C {lab_pin.sym} 220 2300 0 0 {name=l3339 lab=vdd}
-T {one MO unit at 10 uA} 240 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2300 0 0 {name=MKP model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=5 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 2270 0 0 {name=l3340 lab=park}
-C {lab_pin.sym} 380 2300 0 0 {name=l3341 lab=ibias}
-C {lab_pin.sym} 420 2330 0 0 {name=l3342 lab=kpsrc}
-C {lab_pin.sym} 420 2300 0 0 {name=l3343 lab=vss}
-T {a quarter of the sink} 440 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2300 0 0 {name=MKPE model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 2270 0 0 {name=l3344 lab=kpsrc}
-C {lab_pin.sym} 580 2300 0 0 {name=l3345 lab=enn}
-C {lab_pin.sym} 620 2330 0 0 {name=l3346 lab=vss}
-C {lab_pin.sym} 620 2300 0 0 {name=l3347 lab=vss}
-T {on in manual mode only} 640 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2300 0 0 {name=MXP model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 2270 0 0 {name=l3348 lab=x}
-C {lab_pin.sym} 780 2300 0 0 {name=l3349 lab=enn}
-C {lab_pin.sym} 820 2330 0 0 {name=l3350 lab=park}
-C {lab_pin.sym} 820 2300 0 0 {name=l3351 lab=vss}
-T {x to park} 840 2240 0 0 0.2 0.2 {}
-T {top clamp: above vref the pair QCA, QCB lifts x, so vctrl stops near 1.3 V and x does not wind up} 200 2480 0 0 0.2 0.2 {}
+T {enn drives the steering switches: wide, so MP and MN change over within about half a nanosecond of each other} 1840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 2600 0 0 {name=MRS model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 2570 0 0 {name=l3352 lab=rp}
 C {lab_pin.sym} 180 2600 0 0 {name=l3353 lab=ibias}
@@ -484,7 +381,7 @@ C {lab_pin.sym} 1180 2600 0 0 {name=l3371 lab=vctrl}
 C {lab_pin.sym} 1220 2630 0 0 {name=l3372 lab=ce}
 C {lab_pin.sym} 1220 2600 0 0 {name=l3373 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1400 2600 0 0 {name=QCB model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 2570 0 0 {name=l3374 lab=vdd}
+C {lab_pin.sym} 1420 2570 0 0 {name=l3374 lab=cpb}
 C {lab_pin.sym} 1380 2600 0 0 {name=l3375 lab=vref}
 C {lab_pin.sym} 1420 2630 0 0 {name=l3376 lab=ce}
 C {lab_pin.sym} 1420 2600 0 0 {name=l3377 lab=vss}
@@ -493,7 +390,6 @@ C {lab_pin.sym} 1620 2570 0 0 {name=l3378 lab=ce}
 C {lab_pin.sym} 1580 2600 0 0 {name=l3379 lab=kg}
 C {lab_pin.sym} 1620 2630 0 0 {name=l3380 lab=vss}
 C {lab_pin.sym} 1620 2600 0 0 {name=l3381 lab=vss}
-T {2 uA, off with the sink} 1640 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2600 0 0 {name=MCP model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 2630 0 0 {name=l3382 lab=cp}
 C {lab_pin.sym} 1780 2600 0 0 {name=l3383 lab=cp}
@@ -505,9 +401,6 @@ C {lab_pin.sym} 1980 2600 0 0 {name=l3387 lab=cp}
 C {lab_pin.sym} 2020 2570 0 0 {name=l3388 lab=vdd}
 C {lab_pin.sym} 2020 2600 0 0 {name=l3389 lab=vdd}
 T {x12: 24 uA beats the fast tail} 2040 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 1470 0 0 {name=l3390 lab=osrc}
-C {lab_pin.sym} 1400 1530 0 0 {name=l3391 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1600 1470 0 0 {name=l3392 lab=park}
 C {lab_pin.sym} 1600 1530 0 0 {name=l3393 lab=vss}
@@ -552,21 +445,188 @@ C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=CW13 model=cparasitic C=10f spic
 C {lab_pin.sym} 2800 1470 0 0 {name=l3618 lab=sx8}
 C {lab_pin.sym} 2800 1530 0 0 {name=l3619 lab=vss}
 T {manual-mode keepers: a DC path for every node that agc_en leaves open} 2600 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 900 0 0 {name=MKGO model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 870 0 0 {name=l4001 lab=kg}
-C {lab_pin.sym} 2580 900 0 0 {name=l4002 lab=enn}
-C {lab_pin.sym} 2620 930 0 0 {name=l4003 lab=vss}
-C {lab_pin.sym} 2620 900 0 0 {name=l4004 lab=vss}
-T {weak: holds the sink gates low} 2640 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MTK model=sg13_hv_nmos spiceprefix=X w=0.5u l=20u ng=1 m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 870 0 0 {name=l4005 lab=tail}
 C {lab_pin.sym} 2780 900 0 0 {name=l4006 lab=ibias}
 C {lab_pin.sym} 2820 930 0 0 {name=l4007 lab=vss}
 C {lab_pin.sym} 2820 900 0 0 {name=l4008 lab=vss}
 T {25 nA floor on the pair's tail: 1 % of the slow tail} 2840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 900 0 0 {name=MOK model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3020 870 0 0 {name=l4009 lab=osrc}
-C {lab_pin.sym} 2980 900 0 0 {name=l4010 lab=enn}
-C {lab_pin.sym} 3020 930 0 0 {name=l4011 lab=vss}
-C {lab_pin.sym} 3020 900 0 0 {name=l4012 lab=vss}
-T {pulls the output source low: MO and MR stay off} 3040 840 0 0 0.2 0.2 {}
+T {10 pF: sets the fast crossover with the 20 uA tail} 440 1140 0 0 0.2 0.2 {}
+T {output stage, referred to vss: an NMOS gain device on x against a PMOS source. Both run at all times, and agc_en steers their drains between vctrl and a rail, so neither current has to start at the hand-over} 200 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3100 0 0 {name=MPB model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=5 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 3070 0 0 {name=l5001 lab=pb}
+C {lab_pin.sym} 180 3100 0 0 {name=l5002 lab=ibias}
+C {lab_pin.sym} 220 3130 0 0 {name=l5003 lab=vss}
+C {lab_pin.sym} 220 3100 0 0 {name=l5004 lab=vss}
+T {10 uA PTAT into the source diode} 240 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3100 0 0 {name=MPD model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 3130 0 0 {name=l5005 lab=pb}
+C {lab_pin.sym} 380 3100 0 0 {name=l5006 lab=pb}
+C {lab_pin.sym} 420 3070 0 0 {name=l5007 lab=vdd}
+C {lab_pin.sym} 420 3100 0 0 {name=l5008 lab=vdd}
+T {one MP unit: pb sits a fixed VSG below vdd} 440 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3100 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 3130 0 0 {name=l5009 lab=mpd}
+C {lab_pin.sym} 580 3100 0 0 {name=l5010 lab=pb}
+C {lab_pin.sym} 620 3070 0 0 {name=l5011 lab=vdd}
+C {lab_pin.sym} 620 3100 0 0 {name=l5012 lab=vdd}
+T {40 uA source: a supply step leaves its VSG alone} 640 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3100 0 0 {name=MN model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=4 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 3070 0 0 {name=l5013 lab=mnd}
+C {lab_pin.sym} 780 3100 0 0 {name=l5014 lab=x}
+C {lab_pin.sym} 820 3130 0 0 {name=l5015 lab=vss}
+C {lab_pin.sym} 820 3100 0 0 {name=l5016 lab=vss}
+T {gain device: x sits one VGS above vss at 10 uA a unit, so a supply step does not reach vctrl} 840 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3100 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=40u l=0.5u ng=1 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 3130 0 0 {name=l5017 lab=vctrl}
+C {lab_pin.sym} 980 3100 0 0 {name=l5018 lab=enn}
+C {lab_pin.sym} 1020 3070 0 0 {name=l5019 lab=mpd}
+C {lab_pin.sym} 1020 3100 0 0 {name=l5020 lab=vdd}
+T {agc_en high: MP into vctrl; a cascode near the floor of vctrl} 1040 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3100 0 0 {name=MPR model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 3070 0 0 {name=l5021 lab=mpd}
+C {lab_pin.sym} 1180 3100 0 0 {name=l5022 lab=enn}
+C {lab_pin.sym} 1220 3130 0 0 {name=l5023 lab=vss}
+C {lab_pin.sym} 1220 3100 0 0 {name=l5024 lab=vss}
+T {agc_en low: MP into vss} 1240 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3100 0 0 {name=MNS model=sg13_hv_nmos spiceprefix=X w=20u l=0.5u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 3070 0 0 {name=l5025 lab=vctrl}
+C {lab_pin.sym} 1380 3100 0 0 {name=l5026 lab=agc_en}
+C {lab_pin.sym} 1420 3130 0 0 {name=l5027 lab=mnd}
+C {lab_pin.sym} 1420 3100 0 0 {name=l5028 lab=vss}
+T {agc_en high: MN from vctrl; a cascode near the top of vctrl} 1440 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3100 0 0 {name=MNV model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 3130 0 0 {name=l5029 lab=mnd}
+C {lab_pin.sym} 1580 3100 0 0 {name=l5030 lab=agc_en}
+C {lab_pin.sym} 1620 3070 0 0 {name=l5031 lab=vdd}
+C {lab_pin.sym} 1620 3100 0 0 {name=l5032 lab=vdd}
+T {agc_en low: MN from vdd} 1640 3040 0 0 0.2 0.2 {}
+T {park: in manual mode x sits where MN carries the 40 uA of MP} 200 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 3400 0 0 {name=MPK model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 3430 0 0 {name=l5033 lab=park}
+C {lab_pin.sym} 180 3400 0 0 {name=l5034 lab=pb}
+C {lab_pin.sym} 220 3370 0 0 {name=l5035 lab=vdd}
+C {lab_pin.sym} 220 3400 0 0 {name=l5036 lab=vdd}
+T {one MP unit at 10 uA} 240 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3400 0 0 {name=MNK model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 3370 0 0 {name=l5037 lab=park}
+C {lab_pin.sym} 380 3400 0 0 {name=l5038 lab=park}
+C {lab_pin.sym} 420 3430 0 0 {name=l5039 lab=vss}
+C {lab_pin.sym} 420 3400 0 0 {name=l5040 lab=vss}
+T {one MN unit} 440 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3400 0 0 {name=MXP model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 3370 0 0 {name=l5041 lab=x}
+C {lab_pin.sym} 580 3400 0 0 {name=l5042 lab=enn}
+C {lab_pin.sym} 620 3430 0 0 {name=l5043 lab=park}
+C {lab_pin.sym} 620 3400 0 0 {name=l5044 lab=vss}
+T {x to park} 640 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 3400 0 0 {name=MXQ model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 3430 0 0 {name=l5045 lab=x}
+C {lab_pin.sym} 780 3400 0 0 {name=l5046 lab=agc_en}
+C {lab_pin.sym} 820 3370 0 0 {name=l5047 lab=park}
+C {lab_pin.sym} 820 3400 0 0 {name=l5048 lab=vdd}
+T {PMOS half of the gate: near 1 V at slow_cold the NMOS alone is weak} 840 3340 0 0 0.2 0.2 {}
+T {windup clamp at the floor: only what MNR draws beyond MTHP reaches MCD, so the clamp is idle while MN carries under 120 uA} 200 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3700 0 0 {name=MNT model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 3670 0 0 {name=l5049 lab=dhigh}
+C {lab_pin.sym} 180 3700 0 0 {name=l5050 lab=x}
+C {lab_pin.sym} 220 3730 0 0 {name=l5051 lab=vss}
+C {lab_pin.sym} 220 3700 0 0 {name=l5052 lab=vss}
+T {one MN unit} 240 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3700 0 0 {name=MTHP model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=3 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 3730 0 0 {name=l5053 lab=dhigh}
+C {lab_pin.sym} 380 3700 0 0 {name=l5054 lab=pb}
+C {lab_pin.sym} 420 3670 0 0 {name=l5055 lab=vdd}
+C {lab_pin.sym} 420 3700 0 0 {name=l5056 lab=vdd}
+T {30 uA threshold: three MP units} 440 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3700 0 0 {name=MCD model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 3730 0 0 {name=l5057 lab=dhigh}
+C {lab_pin.sym} 580 3700 0 0 {name=l5058 lab=dhigh}
+C {lab_pin.sym} 620 3670 0 0 {name=l5059 lab=vdd}
+C {lab_pin.sym} 620 3700 0 0 {name=l5060 lab=vdd}
+T {takes what MTHP cannot supply} 640 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 3700 0 0 {name=MCM model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 3730 0 0 {name=l5061 lab=clamp}
+C {lab_pin.sym} 780 3700 0 0 {name=l5062 lab=dhigh}
+C {lab_pin.sym} 820 3670 0 0 {name=l5063 lab=vdd}
+C {lab_pin.sym} 820 3700 0 0 {name=l5064 lab=vdd}
+T {x2} 840 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3700 0 0 {name=MCN model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 3670 0 0 {name=l5065 lab=clamp}
+C {lab_pin.sym} 980 3700 0 0 {name=l5066 lab=clamp}
+C {lab_pin.sym} 1020 3730 0 0 {name=l5067 lab=vss}
+C {lab_pin.sym} 1020 3700 0 0 {name=l5068 lab=vss}
+T {clamp mirror input} 1040 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3700 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=10 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 3670 0 0 {name=l5069 lab=x}
+C {lab_pin.sym} 1180 3700 0 0 {name=l5070 lab=clamp}
+C {lab_pin.sym} 1220 3730 0 0 {name=l5071 lab=vss}
+C {lab_pin.sym} 1220 3700 0 0 {name=l5072 lab=vss}
+T {x10: pulls x down against the fast tail} 1240 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3700 0 0 {name=MCK model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 3670 0 0 {name=l5073 lab=clamp}
+C {lab_pin.sym} 1380 3700 0 0 {name=l5074 lab=ibias}
+C {lab_pin.sym} 1420 3730 0 0 {name=l5075 lab=vss}
+C {lab_pin.sym} 1420 3700 0 0 {name=l5076 lab=vss}
+T {0.13 uA: holds the clamp gate at vss while idle} 1440 3640 0 0 0.2 0.2 {}
+T {top clamp: above vref the pair QCA, QCB lifts x, so vctrl stops near 1.3 V and x does not wind up} 200 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 4000 0 0 {name=MKE model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 3970 0 0 {name=l5077 lab=ibias}
+C {lab_pin.sym} 180 4000 0 0 {name=l5078 lab=agc_en}
+C {lab_pin.sym} 220 4030 0 0 {name=l5079 lab=kg}
+C {lab_pin.sym} 220 4000 0 0 {name=l5080 lab=vss}
+T {agc_en high: MCT gate on ibias} 240 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 4000 0 0 {name=MKGO model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 3970 0 0 {name=l5081 lab=kg}
+C {lab_pin.sym} 380 4000 0 0 {name=l5082 lab=enn}
+C {lab_pin.sym} 420 4030 0 0 {name=l5083 lab=vss}
+C {lab_pin.sym} 420 4000 0 0 {name=l5084 lab=vss}
+T {weak: holds the clamp tail gate low} 440 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 4000 0 0 {name=MCPB model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 4030 0 0 {name=l5085 lab=cpb}
+C {lab_pin.sym} 580 4000 0 0 {name=l5086 lab=cpb}
+C {lab_pin.sym} 620 3970 0 0 {name=l5087 lab=vdd}
+C {lab_pin.sym} 620 4000 0 0 {name=l5088 lab=vdd}
+T {QCB's collector a VSG below vdd, as on the QCA side: keeps its Vce under 1.5 V at power-up} 640 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 4200 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 4170 0 0 {name=l5089 lab=dhigh}
+C {lab_pin.sym} 200 4230 0 0 {name=l5090 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 4200 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 400 4170 0 0 {name=l5091 lab=pb}
+C {lab_pin.sym} 400 4230 0 0 {name=l5092 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 4200 0 0 {name=CW15 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 4170 0 0 {name=l5093 lab=mnd}
+C {lab_pin.sym} 600 4230 0 0 {name=l5094 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 4200 0 0 {name=CW16 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 800 4170 0 0 {name=l5095 lab=cpb}
+C {lab_pin.sym} 800 4230 0 0 {name=l5096 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 4200 0 0 {name=CW17 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 4170 0 0 {name=l5097 lab=mpd}
+C {lab_pin.sym} 1000 4230 0 0 {name=l5098 lab=vss}
+T {dummy pair: in manual mode the tail runs through QDA, QDB, so the mirror stays biased and x sees no turn-on transient at the hand-over} 200 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 4500 0 0 {name=QDA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 4470 0 0 {name=l5099 lab=mir}
+C {lab_pin.sym} 180 4500 0 0 {name=l5100 lab=detp}
+C {lab_pin.sym} 220 4530 0 0 {name=l5101 lab=dtail}
+C {lab_pin.sym} 220 4500 0 0 {name=l5102 lab=vss}
+T {bases tied: equal halves into mir and x} 240 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 4500 0 0 {name=QDB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 4470 0 0 {name=l5103 lab=x}
+C {lab_pin.sym} 380 4500 0 0 {name=l5104 lab=detp}
+C {lab_pin.sym} 420 4530 0 0 {name=l5105 lab=dtail}
+C {lab_pin.sym} 420 4500 0 0 {name=l5106 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 4500 0 0 {name=MSD model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 4470 0 0 {name=l5107 lab=dtail}
+C {lab_pin.sym} 580 4500 0 0 {name=l5108 lab=enn}
+C {lab_pin.sym} 620 4530 0 0 {name=l5109 lab=tsw}
+C {lab_pin.sym} 620 4500 0 0 {name=l5110 lab=vss}
+T {agc_en low: tail into the dummy pair, as MSE opens} 640 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 4500 0 0 {name=MDK model=sg13_hv_nmos spiceprefix=X w=0.5u l=20u ng=1 m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 4470 0 0 {name=l5111 lab=dtail}
+C {lab_pin.sym} 780 4500 0 0 {name=l5112 lab=ibias}
+C {lab_pin.sym} 820 4530 0 0 {name=l5113 lab=vss}
+C {lab_pin.sym} 820 4500 0 0 {name=l5114 lab=vss}
+T {25 nA: keeps the dummies defined in auto mode} 840 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 4500 0 0 {name=CW18 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 4470 0 0 {name=l5115 lab=dtail}
+C {lab_pin.sym} 1000 4530 0 0 {name=l5116 lab=vss}
