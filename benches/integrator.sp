@@ -1,31 +1,37 @@
 Integrator: loop gain in unity feedback with vctrl's load, fast mode; gm, slew currents and output range
 
-* supply, bias and mode pins
+* supply and mode pins
 vdd vdd 0 {vdd}
-bib vdd ib i = 10u * (temper + 273.15) / 300.15
 vfast fastsrc 0 pwl(0 {vdd} 0.7u {vdd} 0.702u 0)
 rfast fastsrc fast 1k
 ven ensrc 0 {vdd}
 ren ensrc agc_en 1k
 
-* expgen load on vctrl
-rl vctrl vl 60k
-vl vl 0 0.6
-cl vctrl 0 1p
+* The expgen biases the integrator from ib_int and is vctrl's load. Its other outputs go into
+* diodes like the ones they feed, and its tails into the gm pairs' emitter voltage.
+iiref vdd iref dc 20u
+xexpgen vctrl iref tail1 tail2 tail3 tail4 tail5 ib_buf ib_det ib_int ib_vcm vdd 0 expgen
+vtails tailnode 0 dc 0.5
+vt1 tailnode tail1 dc 0
+vt2 tailnode tail2 dc 0
+vt3 tailnode tail3 dc 0
+vt4 tailnode tail4 dc 0
+vt5 tailnode tail5 dc 0
+xbufdiode ib_buf ib_buf 0 0 sg13_hv_nmos w=2.2u l=0.5u ng=1 m=8 as=1.056p ad=1.056p ps=5.36u pd=5.36u
+xdetdiode ib_det ib_det 0 0 sg13_hv_nmos w=80u l=8u ng=1 m=1 as=38.4p ad=38.4p ps=160.96u pd=160.96u
+xvcmdiode ib_vcm ib_vcm 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 
-* inputs at the detector's common mode; detn follows vctrl through a level shift
+* inputs at the detector's common mode; detn follows vctrl through a level shift, so the loop
+* balances at vctrl = 0.7 V, mid-range
 .param vin = 1.19
 vinp detp 0 {vin}
 vinj fb vctrl dc 0 ac 1
-vsh detn mid pwl(0 {vin - 0.6})
+vsh detn mid pwl(0 {vin - 0.7})
 vrange mid fb dc 0
 
-xint detp detn vctrl fast agc_en ib vdd 0 integrator
+xint detp detn vctrl fast agc_en ib_int vdd 0 integrator
 
-* Start the operating point near the balanced loop. From zero, Newton steps through states with
-* the pair saturated, and the npn self-heating node returns NaN at some corners.
-.nodeset v(vctrl)=0.6 v(fb)=0.6 v(mid)=0.6 v(detn)={vin} v(xint.x)={vdd-0.9} v(xint.mir)={vdd-0.8}
-+ v(xint.tail)=0.35 v(xint.dlow)={vdd-0.05} v(xint.z)=0.6 v(xint.clamp)=0 v(xint.ksrc)=0 v(xint.tsw)=0.33 v(xint.gf)=0.6
+.include benches/integrator_nodeset.inc
 
 * reference for the Miller capacitance at this corner
 vcref cref 0 dc 0 ac 1
@@ -64,18 +70,19 @@ set cref = "$&cref"
 * slewing: 0.2 V steps in unity feedback, fast up and down, then slow up and down
 alter vsh pwl = [ 0 0.69 0.1u 0.69 0.101u 0.49 0.4u 0.49 0.401u 0.69 0.8u 0.69 0.801u 0.49 2.6u 0.49 2.601u 0.69 ]
 tran 1n 4.4u 0 2n
-meas tran tfu1 when v(vctrl)=0.52 rise=1
-meas tran tfu2 when v(vctrl)=0.58 rise=1
-meas tran tfd1 when v(vctrl)=0.68 fall=1
-meas tran tfd2 when v(vctrl)=0.62 fall=1
-meas tran tsu1 when v(vctrl)=0.52 rise=2
-meas tran tsu2 when v(vctrl)=0.58 rise=2
-meas tran tsd1 when v(vctrl)=0.68 fall=2
-meas tran tsd2 when v(vctrl)=0.62 fall=2
-let fast_up = 1e6 * $cref * 0.06 / (tfu2 - tfu1)
-let fast_down = 1e6 * $cref * 0.06 / (tfd2 - tfd1)
-let slow_up = 1e6 * $cref * 0.06 / (tsu2 - tsu1)
-let slow_down = 1e6 * $cref * 0.06 / (tsd2 - tsd1)
+* slopes between 0.55 and 0.65 V, clear of the kick that the input step couples into vctrl
+meas tran tfu1 when v(vctrl)=0.55 rise=1 from=0.1u
+meas tran tfu2 when v(vctrl)=0.65 rise=1 from=0.1u
+meas tran tfd1 when v(vctrl)=0.65 fall=1 from=0.4u
+meas tran tfd2 when v(vctrl)=0.55 fall=1 from=0.4u
+meas tran tsu1 when v(vctrl)=0.55 rise=1 from=0.8u
+meas tran tsu2 when v(vctrl)=0.65 rise=1 from=0.8u
+meas tran tsd1 when v(vctrl)=0.65 fall=1 from=2.6u
+meas tran tsd2 when v(vctrl)=0.55 fall=1 from=2.6u
+let fast_up = 1e6 * $cref * 0.1 / (tfu2 - tfu1)
+let fast_down = 1e6 * $cref * 0.1 / (tfd2 - tfd1)
+let slow_up = 1e6 * $cref * 0.1 / (tsu2 - tsu1)
+let slow_down = 1e6 * $cref * 0.1 / (tsd2 - tsd1)
 echo "slew_fast_up_ua = $&fast_up"
 echo "slew_fast_down_ua = $&fast_down"
 echo "slew_slow_up_ua = $&slow_up"
