@@ -24,12 +24,13 @@ vsn2 srcn sn1 sin(0 {-(emf_high-emf_low)/2} {f0} {t_step})
 vmark mark 0 pwl(0 0 {t_step} 0 {t_step+1p} 1)
 vcarrier carrier 0 dc {f0}
 
-.save v(outp) v(outn) v(mark) v(carrier) v(vctrl)
+.save v(outp) v(outn) v(mark) v(hold) v(carrier) v(vctrl)
 .control
 tran 111p 1.6u 0 111p
 let vout = v(outp) - v(outn)
+let enable = 1 - v(hold)
 set wr_singlescale
 set wr_vecnames
-wrdata stability.txt vout mark v(carrier)
+wrdata stability.txt vout mark enable v(carrier)
 .endc
 .end

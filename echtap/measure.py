@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+from scipy.optimize import curve_fit
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -130,6 +131,50 @@ def settled_level(time, level_db, window, drift_limit_db=0.1):
     if abs(drift) > drift_limit_db:
         raise MeasureError(f"the level still drifts by {drift:+.3f} dB over the final {window * 1e9:.0f} ns")
     return float(np.mean(level_db[final])), drift
+
+
+def fitted_level(time, level_db, window):
+    """Final value of a level still closing in, from an exponential fitted over the final window.
+
+    The fit is a + b exp(-(t - t_end) / tau). A level that has settled gives b near zero and its
+    mean. A level still moving by a straight line has no final value inside about twenty windows,
+    and is refused, as is a fit that does not converge.
+    """
+    time, level_db = np.asarray(time, float), np.asarray(level_db, float)
+    _check(time, level_db)
+    final = time >= time[-1] - window
+    if final.sum() < 10 or time[-1] - time[0] < window:
+        raise MeasureError("record shorter than the final window")
+    t, level = time[final] - time[-1], level_db[final]
+    mean = float(np.mean(level))
+    if np.ptp(level) < 1e-4:
+        return mean
+
+    def model(x, a, b, tau):
+        return a + b * np.exp(-x / tau)
+
+    slope = float(np.polyfit(t, level, 1)[0])
+    guess = (mean - slope * window, slope * window, window)
+    try:
+        (final_db, _, tau), _ = curve_fit(model, t, level, p0=guess, bounds=((-np.inf, -np.inf, window / 50),
+                                                                             (np.inf, np.inf, 20 * window)))
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"the exponential fit of the final level failed: {error}") from None
+    if tau >= 19.9 * window:
+        raise MeasureError("the level moves by a straight line, with no final value in sight")
+    return float(final_db)
+
+
+def excursion(time, level_db, start, stop, before, after):
+    """Largest distance of the level outside the span between `before` and `after`, from start to stop."""
+    time, level_db = np.asarray(time, float), np.asarray(level_db, float)
+    _check(time, level_db)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("no samples between start and stop")
+    low, high = min(before, after), max(before, after)
+    level = level_db[inside]
+    return float(max(0.0, np.max(level - high), np.max(low - level)))
 
 
 def crossings(x, y, level=0.0, rising=False):

@@ -92,20 +92,45 @@ def levelled(final, limit_db=1.0):
         raise measure.MeasureError(f"the loop did not level: the output ends at {final:.2f} dBm")
 
 
+def released_handover(time, level_db, columns, until):
+    """Level excursion as the preset's hold lets go of vctrl at the rise of the deck's enable column.
+
+    The level before is the held one, over the 10 ns before the edge, and the level after is the
+    loop's, over the 50 ns before `until`.
+    """
+    edge = marked(columns, "enable")
+    # each level spans one carrier period, so the record stops a period before `until`
+    until = until - 1 / float(columns["v(carrier)"][0])
+    if not time[0] + 10e-9 <= edge < until - 50e-9:
+        raise measure.MeasureError("the loop takes over outside the record, or too close to its end")
+    held = float(np.mean(level_db[(time >= edge - 10e-9) & (time < edge)]))
+    looped = float(np.mean(level_db[(time >= until - 50e-9) & (time < until)]))
+    return measure.excursion(time, level_db, edge, until, held, looped)
+
+
 def settle(folder):
-    """Attack after the input rises at the marker, and release after it falls back at the fall marker."""
-    time, level_db, step, columns = level(folder, "settle.txt", vce_columns() + ("fall",))
-    fall = marked(columns, "fall")
-    if fall <= step:
-        raise measure.MeasureError("the input falls before it rises")
-    # each level spans one carrier period, so the attack's record stops a period before the fall
-    attack = time < fall - 1 / float(columns["v(carrier)"][0])
+    """Fast-mode attack and release, then the same attack in slow mode.
+
+    The input rises at the marker and falls back at the fall marker; fast goes low at the switch
+    marker, and the input rises again at the slow marker.
+    """
+    time, level_db, step, columns = level(folder, "settle.txt", vce_columns() + ("fall", "switch", "slow", "enable"))
+    fall, switch, slow = marked(columns, "fall"), marked(columns, "switch"), marked(columns, "slow")
+    if not step < fall < switch < slow:
+        raise measure.MeasureError("the step, fall, switch and slow step markers are out of order")
+    # each level spans one carrier period, so each record stops a period before the next event
+    period = 1 / float(columns["v(carrier)"][0])
+    attack = time < fall - period
     settle_s, overshoot, final = measure.settling(time[attack], level_db[attack], step)
     levelled(final)
-    release_s, _, released = measure.settling(time, level_db, fall)
+    release = time < switch - period
+    release_s, _, released = measure.settling(time[release], level_db[release], fall)
     levelled(released)
+    slow_s, slow_overshoot, slow_final = measure.settling(time, level_db, slow)
+    levelled(slow_final)
     return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final, "release_us": release_s * 1e6,
-            "vce_max_v": signal_path_vce(columns)}
+            "slow_time_us": slow_s * 1e6, "slow_overshoot_db": slow_overshoot, "speed_ratio": slow_s / settle_s,
+            "handover_db": released_handover(time, level_db, columns, step), "vce_max_v": signal_path_vce(columns)}
 
 
 def settled_level(time, level_db, window):
@@ -119,12 +144,27 @@ def agc(folder):
 
 
 def agc_slow(folder):
-    """Level error in slow mode, and the level's largest step after fast goes low."""
-    time, level_db, switched, columns = level(folder, "agc_slow.txt")
-    figures = settled_level(time, level_db, 200e-9)
+    """Level in slow mode, the level's largest step after fast goes low, and its excursion after a
+    supply step and the step back.
+
+    The slow loop closes in with a time constant near a microsecond, so the level is the final
+    value of an exponential fitted over the microsecond before the supply step.
+    """
+    time, level_db, switched, columns = level(folder, "agc_slow.txt", ("supply",))
+    supply = marked(columns, "supply")
+    if supply <= switched + 1.9e-6:
+        raise measure.MeasureError("the supply steps less than 1.9 us after fast goes low")
+    period = 1 / float(columns["v(carrier)"][0])
+    tracking = time < supply - period
+    final = measure.fitted_level(time[tracking], level_db[tracking], 1e-6)
+    figures = {"level_error_db": abs(final - SETPOINT_DBM), "error_db": final - SETPOINT_DBM, "level_dbm": final}
+    figures["level_mean_dbm"], figures["drift_db"] = measure.settled_level(time[tracking], level_db[tracking], 200e-9)
     # the last window that closes before the switch, since each window spans one carrier period
-    before = level_db[time <= switched - 0.5 / columns["v(carrier)"][0]][-1]
-    figures["switch_step_db"] = float(np.max(np.abs(level_db[time >= switched] - before)))
+    before = level_db[time <= switched - 0.5 * period][-1]
+    figures["switch_step_db"] = float(np.max(np.abs(level_db[tracking & (time >= switched)] - before)))
+    held = float(np.mean(level_db[(time >= supply - 50e-9) & (time < supply - period)]))
+    figures["supply_step_db"] = measure.excursion(time, level_db, supply, time[-1], held, held)
+    figures["handover_db"] = released_handover(time, level_db, columns, switched)
     return figures
 
 
@@ -141,9 +181,10 @@ def windup(folder):
 
 
 def stability(folder):
-    time, level_db, step, _ = level(folder, "stability.txt")
+    time, level_db, step, columns = level(folder, "stability.txt", ("enable",))
     levelled(settled_level(time, level_db, 100e-9)["level_dbm"])
-    return {"overshoot_pct": measure.overshoot_share(time, level_db, step)}
+    return {"overshoot_pct": measure.overshoot_share(time, level_db, step),
+            "handover_db": released_handover(time, level_db, columns, step)}
 
 
 def taps(folder):

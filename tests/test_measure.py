@@ -260,3 +260,42 @@ def test_tone_amplitudes_refuse_a_tone_that_is_not_whole():
     time = np.linspace(0, 140e-9, 14001)
     with pytest.raises(measure.MeasureError):
         measure.tone_amplitudes(time, np.sin(time), (2.705e9 + 1e6,), 100e-9)
+
+
+def test_fitted_level_finds_the_final_value_of_an_exponential_from_either_side():
+    time = np.linspace(0, 3e-6, 3001)
+    for start, final in ((-10.4, -10.1), (-9.7, -10.2)):
+        level = final + (start - final) * np.exp(-time / 1.2e-6)
+        assert measure.fitted_level(time, level, 1e-6) == pytest.approx(final, abs=0.005)
+        # the mean of the last 200 ns is off by more than the fit
+        assert abs(np.mean(level[time >= 2.8e-6]) - final) > 0.02
+
+
+def test_fitted_level_of_a_settled_level_is_its_mean():
+    time = np.linspace(0, 2e-6, 2001)
+    level = -10.3 + 0.002 * np.sin(2 * np.pi * time / 37e-9)
+    assert measure.fitted_level(time, level, 1e-6) == pytest.approx(-10.3, abs=0.003)
+
+
+def test_fitted_level_refuses_a_ramp_or_a_short_record():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_level(time, -10.5 + 0.3e6 * time, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_level(time[:500], -10.0 + 0 * time[:500], 1e-6)
+
+
+def test_excursion_outside_the_span_in_both_orders_and_both_directions():
+    time = np.linspace(0, 1e-6, 1001)
+    level = np.full_like(time, -10.0)
+    level[200:220] = -11.5
+    level[600:620] = -9.3
+    # span from -10.2 to -9.8: the dip is 1.3 dB under it and the bump 0.5 dB over it
+    assert measure.excursion(time, level, 0, 1e-6, -10.2, -9.8) == pytest.approx(1.3)
+    assert measure.excursion(time, level, 0, 1e-6, -9.8, -10.2) == pytest.approx(1.3)
+    assert measure.excursion(time, level[::-1], 0, 1e-6, -9.8, -10.2) == pytest.approx(1.3)
+    # outside the window the dip does not count
+    assert measure.excursion(time, level, 0.4e-6, 1e-6, -10.2, -9.8) == pytest.approx(0.5)
+    assert measure.excursion(time, np.full_like(time, -10.0), 0, 1e-6, -10.2, -9.8) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, level, 2e-6, 3e-6, -10.2, -9.8)

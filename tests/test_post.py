@@ -33,19 +33,20 @@ def level_record(time, level_dbm, carrier):
     return peak * np.sin(2 * np.pi * carrier * time)
 
 
-def write_loop_record(folder, name, level_dbm_of_time, stop=2e-6, step=0.8e-6, carrier=0.9e9, vce=None, fall=None):
+def write_loop_record(folder, name, level_dbm_of_time, stop=2e-6, step=0.8e-6, carrier=0.9e9, vce=None, fall=None,
+                      markers=None):
     """A loop bench's record: output carrier with the given level, marker at the step, and the
     signal path's nets (each at a flat 0.5 V unless vce gives a net's waveform); with fall, a
-    second marker column that rises there."""
+    second marker column that rises there, and markers adds more columns by name and rise time."""
     time = np.arange(0, stop, 1 / carrier / 24)
     names = ["time", "vout", "mark", "v(carrier)"] + list(VCE_NETS)
     columns = [time, level_record(time, level_dbm_of_time(time), carrier), (time >= step).astype(float),
                np.full_like(time, carrier)]
     for net in VCE_NETS:
         columns.append(vce[net](time) if vce and net in vce else np.full_like(time, 0.5))
-    if fall is not None:
-        names.append("fall")
-        columns.append((time >= fall).astype(float))
+    for marker, at in (({"fall": fall} if fall is not None else {}) | (markers or {})).items():
+        names.append(marker)
+        columns.append((time >= at).astype(float))
     write_table(folder / name, names, columns)
 
 
@@ -53,11 +54,28 @@ def decay_to(final_dbm, step=0.8e-6, start_dbm=6.0, tau=0.1e-6):
     return lambda time: np.where(time < step, -10.0, final_dbm + (start_dbm - final_dbm) * np.exp(-np.clip(time - step, 0, None) / tau))
 
 
-def attack_and_release(attack_tau, release_tau, released_dbm=-10.0, step=0.8e-6, fall=1.6e-6):
-    """16 dB above the setpoint at the step and 16 dB below it at the fall, each decaying back."""
+def attack_and_release(attack_tau, release_tau, released_dbm=-10.0, step=0.8e-6, fall=1.6e-6, slow=None, slow_tau=None):
+    """16 dB above the setpoint at the step and 16 dB below it at the fall, each decaying back; with
+    slow, 16 dB above it again there, decaying with slow_tau."""
     attack = decay_to(-10.0, step, 6.0, attack_tau)
     release = decay_to(released_dbm, fall, -26.0, release_tau)
-    return lambda time: np.where(time < fall, attack(time), release(time))
+    if slow is None:
+        return lambda time: np.where(time < fall, attack(time), release(time))
+    slow_attack = decay_to(-10.0, slow, 6.0, slow_tau)
+    return lambda time: np.where(time < fall, attack(time), np.where(time < slow, release(time), slow_attack(time)))
+
+
+SETTLE_MARKERS = {"switch": 2.4e-6, "slow": 2.5e-6, "enable": 20e-9}
+
+
+def settle_record(folder, attack_tau, release_tau, slow_tau, dip=None, **options):
+    """The settle bench's record: fast attack at 0.8 us, release at 1.6 us, fast low at 2.4 us and
+    the slow attack at 2.5 us; dip adds a level change (dB, start, length) after the enable edge."""
+    levels = attack_and_release(attack_tau, release_tau, slow=2.5e-6, slow_tau=slow_tau, **options)
+    if dip:
+        size, start, length = dip
+        levels = (lambda base: lambda t: base(t) + size * ((t >= start) & (t < start + length)))(levels)
+    write_loop_record(folder, "settle.txt", levels, stop=4.5e-6, fall=1.6e-6, markers=SETTLE_MARKERS)
 
 
 # gain
@@ -165,14 +183,45 @@ def test_agc_fails_while_the_level_still_drifts(tmp_path, monkeypatch, capsys):
     assert code == 1
 
 
-def test_agc_slow_level_and_switch_step(tmp_path, monkeypatch, capsys):
-    # levelled at -10.1 dBm, kicked 0.6 dB up when fast falls at the marker, back within 0.2 us
-    kick = lambda t: -10.1 + 0.6 * np.exp(-np.clip(t - 0.8e-6, 0, None) / 0.05e-6) * (t >= 0.8e-6)
-    write_loop_record(tmp_path, "agc_slow.txt", kick)
-    code, printed = run_post(tmp_path, "agc_slow", monkeypatch, capsys)
-    assert code == 0
-    assert printed["level_error_db"] == pytest.approx(0.1, abs=0.02)
-    assert printed["switch_step_db"] == pytest.approx(0.6, abs=0.05)
+SLOW_MARKERS = {"supply": 2.8e-6, "enable": 20e-9}
+
+
+def slow_tracking(final, start, tau, kick=0.0, supply_bump=0.0, switched=0.8e-6, supply=2.8e-6):
+    """Levelled at `start` by the fast loop, then closing in on `final` with tau in slow mode, a
+    kick at the switch that decays in 50 ns, and a bump for 30 ns after the supply step."""
+    def level(t):
+        after = np.clip(t - switched, 0, None)
+        closing = np.where(t < switched, start, final + (start - final) * np.exp(-after / tau))
+        closing = closing + kick * np.exp(-after / 0.05e-6) * (t >= switched)
+        return closing + supply_bump * ((t >= supply + 20e-9) & (t < supply + 50e-9))
+    return level
+
+
+def test_agc_slow_level_from_the_fit_switch_step_and_supply_step(tmp_path, monkeypatch, capsys):
+    # closing in from -10.4 on -10.1 dBm with 1.2 us: the mean of the last 200 ns before the supply
+    # step reads about 0.06 dB short of the final value
+    for bump in (0.3, -0.3):
+        write_loop_record(tmp_path, "agc_slow.txt", slow_tracking(-10.1, -10.4, 1.2e-6, kick=0.6, supply_bump=bump),
+                          stop=3.2e-6, markers=SLOW_MARKERS)
+        code, printed = run_post(tmp_path, "agc_slow", monkeypatch, capsys)
+        assert code == 0
+        assert printed["level_dbm"] == pytest.approx(-10.1, abs=0.01)
+        assert printed["level_error_db"] == pytest.approx(0.1, abs=0.01)
+        assert printed["level_mean_dbm"] < -10.14
+        assert printed["switch_step_db"] == pytest.approx(0.6, abs=0.05)
+        assert printed["supply_step_db"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_agc_slow_fails_on_a_level_still_ramping(tmp_path, monkeypatch, capsys):
+    ramp = lambda t: np.where(t < 0.8e-6, -10.5, -10.5 + 0.3e6 * (t - 0.8e-6))
+    write_loop_record(tmp_path, "agc_slow.txt", ramp, stop=3.2e-6, markers=SLOW_MARKERS)
+    assert run_post(tmp_path, "agc_slow", monkeypatch, capsys)[0] == 1
+
+
+def test_agc_slow_fails_without_the_supply_marker(tmp_path, monkeypatch, capsys):
+    write_loop_record(tmp_path, "agc_slow.txt", slow_tracking(-10.1, -10.4, 1.2e-6), stop=3.2e-6,
+                      markers={"enable": 20e-9})
+    assert run_post(tmp_path, "agc_slow", monkeypatch, capsys)[0] == 1
 
 
 def test_level_error_keeps_its_sign(tmp_path, monkeypatch, capsys):
@@ -182,34 +231,52 @@ def test_level_error_keeps_its_sign(tmp_path, monkeypatch, capsys):
         assert code == 0 and printed["error_db"] == pytest.approx(final + 10, abs=0.02)
 
 
-def test_settle_attack_and_release_of_a_known_record(tmp_path, monkeypatch, capsys):
-    # 16 dB out, back within 1 dB after tau * ln 16; the two time constants differ so a swap shows
-    for attack_tau, release_tau in ((0.1e-6, 0.05e-6), (0.05e-6, 0.1e-6)):
-        write_loop_record(tmp_path, "settle.txt", attack_and_release(attack_tau, release_tau), stop=2.8e-6, fall=1.6e-6)
+def test_settle_attack_release_and_slow_attack_of_a_known_record(tmp_path, monkeypatch, capsys):
+    # 16 dB out, back within 1 dB after tau * ln 16; the time constants differ so a swap shows
+    for attack_tau, release_tau, slow_tau in ((0.1e-6, 0.05e-6, 0.3e-6), (0.05e-6, 0.1e-6, 0.25e-6)):
+        settle_record(tmp_path, attack_tau, release_tau, slow_tau)
         code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
         assert code == 0
         assert printed["time_us"] == pytest.approx(1e6 * attack_tau * math.log(16.0), abs=0.01)
         assert printed["release_us"] == pytest.approx(1e6 * release_tau * math.log(16.0), abs=0.01)
+        assert printed["slow_time_us"] == pytest.approx(1e6 * slow_tau * math.log(16.0), abs=0.01)
+        assert printed["speed_ratio"] == pytest.approx(slow_tau / attack_tau, rel=0.03)
         assert printed["final_dbm"] == pytest.approx(-10.0, abs=0.05)
+        assert printed["handover_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_settle_handover_takes_a_dip_or_a_bump(tmp_path, monkeypatch, capsys):
+    # the level leaves -10 dBm by 1.5 dB for 50 ns after the loop takes over at 20 ns, down or up
+    for size in (-1.5, 1.5):
+        settle_record(tmp_path, 0.1e-6, 0.05e-6, 0.5e-6, dip=(size, 60e-9, 50e-9))
+        code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
+        assert code == 0 and printed["handover_db"] == pytest.approx(1.5, abs=0.02)
 
 
 def test_settle_fails_when_the_loop_never_levels(tmp_path, monkeypatch, capsys):
-    write_loop_record(tmp_path, "settle.txt", decay_to(-6.0), stop=2.8e-6, fall=1.6e-6)
+    write_loop_record(tmp_path, "settle.txt", decay_to(-6.0), stop=4.5e-6, fall=1.6e-6, markers=SETTLE_MARKERS)
     assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
-    write_loop_record(tmp_path, "settle.txt", attack_and_release(0.1e-6, 0.1e-6, released_dbm=-14.0), stop=2.8e-6,
-                      fall=1.6e-6)
+    settle_record(tmp_path, 0.1e-6, 0.1e-6, 0.5e-6, released_dbm=-14.0)
+    assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
+    # the slow attack still outside the band at the end of the record
+    settle_record(tmp_path, 0.1e-6, 0.1e-6, 2e-6)
     assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
 
 
-def test_settle_fails_without_the_fall_marker(tmp_path, monkeypatch, capsys):
-    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), stop=2.8e-6)
+def test_settle_fails_without_a_marker_or_with_markers_out_of_order(tmp_path, monkeypatch, capsys):
+    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), stop=4.5e-6, markers=SETTLE_MARKERS)
     assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
-    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), stop=2.8e-6, fall=0.5e-6)
+    for missing in SETTLE_MARKERS:
+        markers = {name: at for name, at in SETTLE_MARKERS.items() if name != missing}
+        write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), stop=4.5e-6, fall=1.6e-6, markers=markers)
+        assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
+    write_loop_record(tmp_path, "settle.txt", decay_to(-10.0), stop=4.5e-6, fall=1.6e-6,
+                      markers=SETTLE_MARKERS | {"switch": 2.6e-6})
     assert run_post(tmp_path, "settle", monkeypatch, capsys)[0] == 1
 
 
 def test_level_refuses_a_record_with_two_carriers(tmp_path, monkeypatch, capsys):
-    write_loop_record(tmp_path, "settle.txt", attack_and_release(0.1e-6, 0.1e-6), stop=2.8e-6, fall=1.6e-6)
+    settle_record(tmp_path, 0.1e-6, 0.1e-6, 0.5e-6)
     text = (tmp_path / "settle.txt").read_text().splitlines()
     words = text[-1].split()
     words[3] = "1.900000000000e+09"
@@ -228,7 +295,8 @@ def test_signal_path_vce_takes_the_highest_device_first_or_last(tmp_path, monkey
     for case in ({"v(xdut.tail1)": dip(0.1)}, {"v(outn)": dip(0.35)}):
         nets = {"v(xdut.xbuffer.fcol)": collector, "v(xdut.vgap)": loads, "v(xdut.vgan)": loads, "v(outp)": lambda t: np.full_like(t, 0.75),
                 "v(outn)": lambda t: np.full_like(t, 0.75)} | case
-        write_loop_record(tmp_path, "settle.txt", attack_and_release(0.1e-6, 0.1e-6), stop=2.8e-6, fall=1.6e-6, vce=nets)
+        write_loop_record(tmp_path, "settle.txt", attack_and_release(0.1e-6, 0.1e-6, slow=2.5e-6, slow_tau=0.5e-6), stop=4.5e-6,
+                          fall=1.6e-6, vce=nets, markers=SETTLE_MARKERS)
         code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
         assert code == 0 and printed["vce_max_v"] == pytest.approx(1.45, abs=1e-6)
 
@@ -248,7 +316,7 @@ def test_stability_overshoot_of_a_known_ring(tmp_path, monkeypatch, capsys):
     # +2 dB at the step, back to -10 dBm with a 10 % swing past it
     ring = lambda t: np.where(t < 0.8e-6, -10.0, -10.0 + 2.0 * np.exp(-np.clip(t - 0.8e-6, 0, None) / 0.04e-6)
                               * np.cos(2 * np.pi * np.clip(t - 0.8e-6, 0, None) / 0.4e-6))
-    write_loop_record(tmp_path, "stability.txt", ring)
+    write_loop_record(tmp_path, "stability.txt", ring, markers={"enable": 20e-9})
     code, printed = run_post(tmp_path, "stability", monkeypatch, capsys)
     t = np.linspace(0, 1.2e-6, 20001)
     expected = 100 * np.max(-np.exp(-t / 0.04e-6) * np.cos(2 * np.pi * t / 0.4e-6))
