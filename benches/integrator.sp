@@ -89,10 +89,11 @@ echo "slew_slow_up_ua = $&slow_up"
 echo "slew_slow_down_ua = $&slow_down"
 
 * windup at the floor, fast then slow, output range, then windup at the top
-* Windup holds detn about 50 mV from detp with vctrl at the floor or the top clamp, and the release sets a target inside the range.
+* Windup holds detn about 50 mV from detp with vctrl at the floor or the top clamp, and the release sets a target inside the
+* range, 0.25 V after the floor, which sits up to 0.11 V at fast_hot.
 * The level shift lifts detn with vctrl, so the floor cases come before the top ones to keep the pair out of saturation.
 alter vfast pwl = [ 0 $vsupply 4.5u $vsupply 4.502u 0 8u 0 8.002u $vsupply 20u $vsupply ]
-alter vsh pwl = [ 0 0.69 0.1u 0.69 0.101u 1.04 1u 1.04 1.001u 1.19 3u 1.19 3.001u 1.04 4u 1.04 4.001u 1.19 6u 1.19 6.001u 1.04 8u 1.04 8.001u -0.11 9u -0.11 9.001u -0.6 11u -0.6 11.001u 0.09 20u 0.09 ]
+alter vsh pwl = [ 0 0.69 0.1u 0.69 0.101u 1.04 1u 1.04 1.001u 1.19 3u 1.19 3.001u 0.94 4u 0.94 4.001u 1.19 6u 1.19 6.001u 0.94 8u 0.94 8.001u -0.11 9u -0.11 9.001u -0.6 11u -0.6 11.001u 0.09 20u 0.09 ]
 tran 1n 12u 0 2n
 meas tran vlow find v(vctrl) at=0.99u
 meas tran vhigh find v(vctrl) at=8.99u
@@ -107,10 +108,10 @@ let vrise_slow = vfloor_slow + 0.05
 let vfall = vceiling - 0.05
 meas tran trise when v(vctrl)=vrise rise=1 from=3u
 meas tran trise_slow when v(vctrl)=vrise_slow rise=1 from=6u
-meas tran tfall when v(vctrl)=vfall fall=1 from=11.001u
+meas tran tfall when v(vctrl)=vfall fall=1 from=11u
 let recovery = 1e9 * (trise - 3.001u)
 let recovery_slow = 1e9 * (trise_slow - 6.001u)
-let recovery_top = 1e9 * (tfall - 11.001u)
+let recovery_top = 1e9 * (tfall - 11u)
 echo "windup_recovery_ns = $&recovery"
 echo "windup_recovery_slow_ns = $&recovery_slow"
 echo "windup_recovery_top_ns = $&recovery_top"

@@ -43,12 +43,12 @@ vcarrier carrier 0 dc {f0}
 * slow settling at -40, 27 and 85 C, with margin for the final window
 op
 let celsius = v(celsius)
-let stop = 3.4u + 6.6u
+let stop = 3.4u + 6u
 if celsius > 0
-  let stop = 3.4u + 4.6u
+  let stop = 3.4u + 3.9u
 end
 if celsius > 50
-  let stop = 3.4u + 3.8u
+  let stop = 3.4u + 2.9u
 end
 tran 111p $&stop 0 111p
 let vout = v(outp) - v(outn)

@@ -286,10 +286,10 @@ C {lab_pin.sym} 380 600 0 0 {name=l54 lab=mir}
 C {lab_pin.sym} 420 570 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l56 lab=vdd}
 T {Miller network} 200 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RZ w=1u l=17.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RZ w=1u l=27.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l73 lab=vctrl}
 C {lab_pin.sym} 200 1230 0 0 {name=l74 lab=z}
-T {moves the right-half-plane zero} 240 1140 0 0 0.2 0.2 {}
+T {about 1.6 times 1/gm of MN: the left-half-plane zero adds phase lead near the fast crossover, which keeps the fast loop from ringing at fast_hot} 240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CM model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1170 0 0 {name=l75 lab=z}
 C {lab_pin.sym} 400 1230 0 0 {name=l76 lab=x}

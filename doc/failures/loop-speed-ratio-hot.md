@@ -1,0 +1,16 @@
+# Fast mode ringing at fast_hot
+
+The slow-to-fast settling ratio on transistors was 10.1 at tt and 9.6 at slow_cold but 4.1 at
+fast_hot. The tail switches 10:1 and the pair is undegenerated, so slew and gm both scale by ten,
+and slow mode did follow its tail current. Fast mode at fast_hot rang, with 1.3 dB of overshoot,
+and took as long as at slow_cold. With the new NMOS output stage it was worse: 0.646 us with
+1.63 dB of overshoot and a ratio of 3.35 (settle bench, schematic, nominal).
+
+The zero resistor in series with the Miller capacitor had been sized for the PMOS output device,
+whose gm was about three times that of the NMOS. With 1/gm of MN near 2.7 kohm, the 17 um rppd
+left the left-half-plane zero near 6.6 MHz, too high to help the fast loop. At 27.3 um the zero
+sits near 3.5 MHz. The settle bench then gives 0.327, 0.564 and 0.234 us in fast mode, 2.91, 5.01
+and 1.98 us in slow mode, and ratios of 8.89, 8.88 and 8.45 at tt, slow_cold and fast_hot, with
+fast-mode overshoot of 0.08, 0.02 and 0.84 dB (schematic, nominal). The ratio sits below ten
+because the fast loop's fixed delays do not scale with the tail, so a tail ratio of about 11:1
+would centre it.
