@@ -70,4 +70,6 @@ else
   echo "windup: a level did not settle inside the run, or a measure failed"
 end
 .endc
+* every npn13G2's collector and emitter, written to npn.raw
+.include build/netlist/npn_record.inc
 .end
