@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 COMMA := ,
 
-.PHONY: all netlist venv sim test pytest signoff iip3 level-mismatch blocks crossings results clean
+.PHONY: all netlist venv sim test pytest signoff iip3 compression level-mismatch blocks crossings results clean
 
 all: netlist venv
 
@@ -54,6 +54,11 @@ test: netlist pytest signoff
 
 iip3: netlist venv
 	signoff sim signoff/echtap.toml iip3
+
+# the stretch row output_compression at the three sign-off corners, out of CI; about 10 CPU-minutes
+compression: netlist venv
+	signoff sim benches/compression.toml compression --out build/compression > build/compression.log 2>&1; \
+		status=$$?; cat build/compression.log; exit $$status
 
 # the level over 30 mismatch samples a corner, where CI runs 10; about 2.5 CPU-hours (19.5 min on 8 cores)
 level-mismatch: netlist venv

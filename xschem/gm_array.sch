@@ -102,88 +102,174 @@ T {load wire} 420 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 700 0 0 {name=CON model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 900 670 0 0 {name=l47 lab=outn}
 C {lab_pin.sym} 900 730 0 0 {name=l48 lab=vss}
-T {common-mode reference} 200 920 0 0 0.2 0.2 {}
+T {vcm reference: a PTAT drop below vdd} 200 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MVD w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1070 0 0 {name=l49 lab=ibias}
-C {lab_pin.sym} 180 1100 0 0 {name=l50 lab=ibias}
-C {lab_pin.sym} 220 1130 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 220 1100 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 220 1070 0 0 {name=l_MVD_d lab=ibias}
+C {lab_pin.sym} 180 1100 0 0 {name=l_MVD_g lab=ibias}
+C {lab_pin.sym} 220 1130 0 0 {name=l_MVD_s lab=vss}
+C {lab_pin.sym} 220 1100 0 0 {name=l_MVD_b lab=vss}
 T {10 uA PTAT in} 240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1100 0 0 {name=MVS w=10u l=1u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1100 0 0 {name=MVS w=10u l=1u ng=1 m=19 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 1070 0 0 {name=l53 lab=vcm}
-C {lab_pin.sym} 680 1100 0 0 {name=l54 lab=ibias}
-C {lab_pin.sym} 720 1130 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 720 1100 0 0 {name=l56 lab=vss}
-T {m=20: 0.2 mA} 740 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RVCM w=6e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1070 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1200 1130 0 0 {name=l58 lab=vcm}
-T {2.2 kohm: 0.46 V below vdd at 27 C} 1220 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CVCM model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1070 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 1700 1130 0 0 {name=l60 lab=vcm}
-T {5 pF to vdd: vcm quiet at RF} 1720 1040 0 0 0.2 0.2 {}
-T {start-up pull-up for vcm} 200 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1500 0 0 {name=RB w=1e-6 l=99e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1470 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 200 1530 0 0 {name=l66 lab=vb}
-T {26 kohm: reference 0.52 V below vdd, 60 mV under vcm} 220 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MVB w=10u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+C {lab_pin.sym} 720 1070 0 0 {name=l_MVS_d lab=vref}
+C {lab_pin.sym} 680 1100 0 0 {name=l_MVS_g lab=ibias}
+C {lab_pin.sym} 720 1130 0 0 {name=l_MVS_s lab=vss}
+C {lab_pin.sym} 720 1100 0 0 {name=l_MVS_b lab=vss}
+T {m=19: with MNF, the 0.2 mA of 20 units through RVCM} 740 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RVCM w=6e-6 l=51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1070 0 0 {name=l_RVCM_a lab=vdd}
+C {lab_pin.sym} 1200 1130 0 0 {name=l_RVCM_b lab=vref}
+T {2.2 kohm, 2 % longer than 20 units need: stands in for the pair base currents the old generator carried} 1220 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1100 0 0 {name=MNF w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 1470 0 0 {name=l67 lab=vb}
-C {lab_pin.sym} 680 1500 0 0 {name=l68 lab=ibias}
-C {lab_pin.sym} 720 1530 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 720 1500 0 0 {name=l70 lab=vss}
-T {20 uA} 740 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=MVT w=10u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+C {lab_pin.sym} 1720 1070 0 0 {name=l_MNF_d lab=vfg}
+C {lab_pin.sym} 1680 1100 0 0 {name=l_MNF_g lab=ibias}
+C {lab_pin.sym} 1720 1130 0 0 {name=l_MNF_s lab=vss}
+C {lab_pin.sym} 1720 1100 0 0 {name=l_MNF_b lab=vss}
+T {10 uA through MR} 1740 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1100 0 0 {name=MR w=10u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1220 1470 0 0 {name=l71 lab=ct}
-C {lab_pin.sym} 1180 1500 0 0 {name=l72 lab=ibias}
-C {lab_pin.sym} 1220 1530 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 1220 1500 0 0 {name=l74 lab=vss}
-T {20 uA tail} 1240 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1500 0 0 {name=M1 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+C {lab_pin.sym} 2220 1130 0 0 {name=l_MR_d lab=vfg}
+C {lab_pin.sym} 2180 1100 0 0 {name=l_MR_g lab=vfg}
+C {lab_pin.sym} 2220 1070 0 0 {name=l_MR_s lab=vref}
+C {lab_pin.sym} 2220 1100 0 0 {name=l_MR_b lab=vref}
+T {replica of MF: vfg one |VGS| below vref} 2240 1040 0 0 0.2 0.2 {}
+T {error amplifier, a current-mirror OTA into the output mirror} 200 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=MVT w=10u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1720 1470 0 0 {name=l75 lab=dp}
-C {lab_pin.sym} 1680 1500 0 0 {name=l76 lab=vcm}
-C {lab_pin.sym} 1720 1530 0 0 {name=l77 lab=ct}
-C {lab_pin.sym} 1720 1500 0 0 {name=l78 lab=vss}
-T {compares vcm with vb} 1740 1440 0 0 0.2 0.2 {}
-T {matched to M1} 2240 1440 0 0 0.2 0.2 {}
-T {diode for MP2, 20 uA at most} 240 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1500 0 0 {name=M2 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+C {lab_pin.sym} 220 1470 0 0 {name=l_MVT_d lab=ct}
+C {lab_pin.sym} 180 1500 0 0 {name=l_MVT_g lab=ibias}
+C {lab_pin.sym} 220 1530 0 0 {name=l_MVT_s lab=vss}
+C {lab_pin.sym} 220 1500 0 0 {name=l_MVT_b lab=vss}
+T {20 uA tail} 240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=M1 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 1470 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 2180 1500 0 0 {name=l80 lab=vb}
-C {lab_pin.sym} 2220 1530 0 0 {name=l81 lab=ct}
-C {lab_pin.sym} 2220 1500 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MP1 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.96p ad=0.96p ps=4.96u pd=4.96u
+C {lab_pin.sym} 720 1470 0 0 {name=l_M1_d lab=dp}
+C {lab_pin.sym} 680 1500 0 0 {name=l_M1_g lab=vcm}
+C {lab_pin.sym} 720 1530 0 0 {name=l_M1_s lab=ct}
+C {lab_pin.sym} 720 1500 0 0 {name=l_M1_b lab=vss}
+T {senses vcm} 740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=M2 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1830 0 0 {name=l83 lab=dp}
-C {lab_pin.sym} 180 1800 0 0 {name=l84 lab=dp}
-C {lab_pin.sym} 220 1770 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 220 1800 0 0 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1800 0 0 {name=MP2 w=2u l=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X as=0.96p ad=0.96p ps=4.96u pd=4.96u
+C {lab_pin.sym} 1220 1470 0 0 {name=l_M2_d lab=g}
+C {lab_pin.sym} 1180 1500 0 0 {name=l_M2_g lab=vref}
+C {lab_pin.sym} 1220 1530 0 0 {name=l_M2_s lab=ct}
+C {lab_pin.sym} 1220 1500 0 0 {name=l_M2_b lab=vss}
+T {matched to M1} 1240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1500 0 0 {name=MP1 w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=9.6p ad=9.6p ps=40.96u pd=40.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 1830 0 0 {name=l87 lab=g}
-C {lab_pin.sym} 680 1800 0 0 {name=l88 lab=dp}
-C {lab_pin.sym} 720 1770 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 720 1800 0 0 {name=l90 lab=vdd}
-T {8:1, lifts g to vdd once vcm is up} 740 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RG w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1770 0 0 {name=l91 lab=g}
-C {lab_pin.sym} 1200 1830 0 0 {name=l92 lab=vss}
-T {50 kohm: pull-up on by default} 1220 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 1800 0 0 {name=CG model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1770 0 0 {name=l93 lab=g}
-C {lab_pin.sym} 1700 1830 0 0 {name=l94 lab=vss}
-T {12 pF holds g low against the pull-up's Cgs while vdd ramps} 1720 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1800 0 0 {name=MPS w=5u l=0.5u ng=1 m=240 model=sg13_hv_pmos spiceprefix=X as=2.4p ad=2.4p ps=10.96u pd=10.96u
+C {lab_pin.sym} 1720 1530 0 0 {name=l_MP1_d lab=dp}
+C {lab_pin.sym} 1680 1500 0 0 {name=l_MP1_g lab=dp}
+C {lab_pin.sym} 1720 1470 0 0 {name=l_MP1_s lab=vdd}
+C {lab_pin.sym} 1720 1500 0 0 {name=l_MP1_b lab=vdd}
+T {10 uA at the current density of MPD, so dp sits near g} 1740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1500 0 0 {name=MP2 w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=9.6p ad=9.6p ps=40.96u pd=40.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 1830 0 0 {name=l95 lab=vcm}
-C {lab_pin.sym} 2180 1800 0 0 {name=l96 lab=g}
-C {lab_pin.sym} 2220 1770 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 2220 1800 0 0 {name=l98 lab=vdd}
-T {m=240: several mA into the coupling caps at 1 V of supply, off in operation} 2240 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 1530 0 0 {name=l_MP2_d lab=g}
+C {lab_pin.sym} 2180 1500 0 0 {name=l_MP2_g lab=dp}
+C {lab_pin.sym} 2220 1470 0 0 {name=l_MP2_s lab=vdd}
+C {lab_pin.sym} 2220 1500 0 0 {name=l_MP2_b lab=vdd}
+T {1:1 mirror into g} 2240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1500 0 0 {name=MPD w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.96p ad=0.96p ps=4.96u pd=4.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 1530 0 0 {name=l_MPD_d lab=g}
+C {lab_pin.sym} 2680 1500 0 0 {name=l_MPD_g lab=g}
+C {lab_pin.sym} 2720 1470 0 0 {name=l_MPD_s lab=vdd}
+C {lab_pin.sym} 2720 1500 0 0 {name=l_MPD_b lab=vdd}
+T {output mirror diode: a low-impedance g keeps its pole far above crossover} 2740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1500 0 0 {name=MNB w=0.7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.336p ad=0.336p ps=2.36u pd=2.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3220 1470 0 0 {name=l_MNB_d lab=g}
+C {lab_pin.sym} 3180 1500 0 0 {name=l_MNB_g lab=ibias}
+C {lab_pin.sym} 3220 1530 0 0 {name=l_MNB_s lab=vss}
+C {lab_pin.sym} 3220 1500 0 0 {name=l_MNB_b lab=vss}
+T {about 0.7 uA: class-A bias of MPS, sized so MF carries its 10 units of MR} 3240 1440 0 0 0.2 0.2 {}
+T {output stage} 200 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1900 0 0 {name=MPS w=2u l=0.5u ng=1 m=100 model=sg13_hv_pmos spiceprefix=X as=0.96p ad=0.96p ps=4.96u pd=4.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1930 0 0 {name=l_MPS_d lab=vcm}
+C {lab_pin.sym} 180 1900 0 0 {name=l_MPS_g lab=g}
+C {lab_pin.sym} 220 1870 0 0 {name=l_MPS_s lab=vdd}
+C {lab_pin.sym} 220 1900 0 0 {name=l_MPS_b lab=vdd}
+T {100 units of MPD: 0.1 mA in operation, 2 mA into the coupling caps while vcm is low} 240 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1900 0 0 {name=MF w=10u l=0.5u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 1930 0 0 {name=l_MF_d lab=vss}
+C {lab_pin.sym} 680 1900 0 0 {name=l_MF_g lab=vfg}
+C {lab_pin.sym} 720 1870 0 0 {name=l_MF_s lab=vcm}
+C {lab_pin.sym} 720 1900 0 0 {name=l_MF_b lab=vcm}
+T {10 units of MR: follower that sinks 0.1 mA, and mA once vcm sits above vref} 740 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1900 0 0 {name=CVCM model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1870 0 0 {name=l_CVCM_a lab=vdd}
+C {lab_pin.sym} 1200 1930 0 0 {name=l_CVCM_b lab=vcm}
+T {5 pF to vdd: vcm quiet at RF} 1220 1840 0 0 0.2 0.2 {}
+T {power-up pull-up, on while vdd ramps, until the bias arrives, and while vcm lags vref by more than about 30 mV} 200 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2300 0 0 {name=MPH w=0.5u l=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.24p ad=0.24p ps=1.96u pd=1.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2330 0 0 {name=l_MPH_d lab=h}
+C {lab_pin.sym} 180 2300 0 0 {name=l_MPH_g lab=vss}
+C {lab_pin.sym} 220 2270 0 0 {name=l_MPH_s lab=vdd}
+C {lab_pin.sym} 220 2300 0 0 {name=l_MPH_b lab=vdd}
+T {weak pull-up, about 0.3 uA} 240 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2300 0 0 {name=MNH w=10u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 2270 0 0 {name=l_MNH_d lab=h}
+C {lab_pin.sym} 680 2300 0 0 {name=l_MNH_g lab=ibias}
+C {lab_pin.sym} 720 2330 0 0 {name=l_MNH_s lab=vss}
+C {lab_pin.sym} 720 2300 0 0 {name=l_MNH_b lab=vss}
+T {20 uA once the bias is up} 740 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2300 0 0 {name=CH model=cap_cmim w=36.6e-6 l=36.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2270 0 0 {name=l_CH_a lab=vdd}
+C {lab_pin.sym} 1200 2330 0 0 {name=l_CH_b lab=h}
+T {2 pF: a 0.1 us ramp lifts h past MNH, and h falls within 0.15 us after it} 1220 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2300 0 0 {name=MGD w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.48p ad=0.48p ps=2.96u pd=2.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1720 2270 0 0 {name=l_MGD_d lab=gp}
+C {lab_pin.sym} 1680 2300 0 0 {name=l_MGD_g lab=h}
+C {lab_pin.sym} 1720 2330 0 0 {name=l_MGD_s lab=vss}
+C {lab_pin.sym} 1720 2300 0 0 {name=l_MGD_b lab=vss}
+T {NOR of h and x into gp, its threshold near 1 V, so MPB lets go soon after the ramp} 1740 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2300 0 0 {name=MPU w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=9.6p ad=9.6p ps=40.96u pd=40.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2220 2330 0 0 {name=l_MPU_d lab=gp}
+C {lab_pin.sym} 2180 2300 0 0 {name=l_MPU_g lab=h}
+C {lab_pin.sym} 2220 2270 0 0 {name=l_MPU_s lab=pu}
+C {lab_pin.sym} 2220 2300 0 0 {name=l_MPU_b lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 2300 0 0 {name=MPB w=5u l=0.5u ng=1 m=240 model=sg13_hv_pmos spiceprefix=X as=2.4p ad=2.4p ps=10.96u pd=10.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 2330 0 0 {name=l_MPB_d lab=vcm}
+C {lab_pin.sym} 2680 2300 0 0 {name=l_MPB_g lab=gp}
+C {lab_pin.sym} 2720 2270 0 0 {name=l_MPB_s lab=vdd}
+C {lab_pin.sym} 2720 2300 0 0 {name=l_MPB_b lab=vdd}
+T {m=240: several mA into the coupling caps from 1 V of supply, off in operation} 2740 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 2300 0 0 {name=CGP model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 2270 0 0 {name=l_CGP_a lab=gp}
+C {lab_pin.sym} 3200 2330 0 0 {name=l_CGP_b lab=vss}
+T {12 pF holds gp low against MPB's gate capacitance while vdd ramps} 3220 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2600 0 0 {name=MPX w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.96p ad=0.96p ps=4.96u pd=4.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2630 0 0 {name=l_MPX_d lab=x}
+C {lab_pin.sym} 180 2600 0 0 {name=l_MPX_g lab=g}
+C {lab_pin.sym} 220 2570 0 0 {name=l_MPX_s lab=vdd}
+C {lab_pin.sym} 220 2600 0 0 {name=l_MPX_b lab=vdd}
+T {copy of MPD: the OTA output current} 240 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2600 0 0 {name=MNX w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 2570 0 0 {name=l_MNX_d lab=x}
+C {lab_pin.sym} 680 2600 0 0 {name=l_MNX_g lab=ibias}
+C {lab_pin.sym} 720 2630 0 0 {name=l_MNX_s lab=vss}
+C {lab_pin.sym} 720 2600 0 0 {name=l_MNX_b lab=vss}
+T {10 uA: x rises once the OTA gives MPD half its tail} 740 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2600 0 0 {name=MGX w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.48p ad=0.48p ps=2.96u pd=2.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 2570 0 0 {name=l_MGX_d lab=gp}
+C {lab_pin.sym} 1180 2600 0 0 {name=l_MGX_g lab=x}
+C {lab_pin.sym} 1220 2630 0 0 {name=l_MGX_s lab=vss}
+C {lab_pin.sym} 1220 2600 0 0 {name=l_MGX_b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2600 0 0 {name=MPUX w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=9.6p ad=9.6p ps=40.96u pd=40.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1720 2630 0 0 {name=l_MPUX_d lab=pu}
+C {lab_pin.sym} 1680 2600 0 0 {name=l_MPUX_g lab=x}
+C {lab_pin.sym} 1720 2570 0 0 {name=l_MPUX_s lab=vdd}
+C {lab_pin.sym} 1720 2600 0 0 {name=l_MPUX_b lab=vdd}
