@@ -52,6 +52,8 @@ let vc = 0.2
 while vc < 1.2001
   alter vvctrl dc = vc
   ac lin 20 0.8e9 2.7e9
+  echo "operating point at vctrl = $&vc V, Newton iterations so far:"
+  rusage totiter
   let s21_db = db(2 * (v(outp) - v(outn)) / (v(srcp) - v(srcn)))
   let vctrl_v = s21_db * 0 + const.vc
   wrdata gain.txt s21_db vctrl_v

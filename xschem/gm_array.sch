@@ -120,7 +120,7 @@ T {m=19: with MNF, the 0.2 mA of 20 units through RVCM} 740 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RVCM w=6e-6 l=51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l_RVCM_a lab=vdd}
 C {lab_pin.sym} 1200 1130 0 0 {name=l_RVCM_b lab=vref}
-T {2.2 kohm, 2 % longer than 20 units need: stands in for the pair base currents the old generator carried} 1220 1040 0 0 0.2 0.2 {}
+T {2.2 kohm and 2 % long: vcm at the PTAT drop the pairs and followers were biased for, 0.46 V at 27 C} 1220 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1100 0 0 {name=MNF w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.8p ad=4.8p ps=20.96u pd=20.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1720 1070 0 0 {name=l_MNF_d lab=vfg}
@@ -222,14 +222,14 @@ T {20 uA once the bias is up} 740 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 2300 0 0 {name=CH model=cap_cmim w=36.6e-6 l=36.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2270 0 0 {name=l_CH_a lab=vdd}
 C {lab_pin.sym} 1200 2330 0 0 {name=l_CH_b lab=h}
-T {2 pF: a 0.1 us ramp lifts h past MNH, and h falls within 0.15 us after it} 1220 2240 0 0 0.2 0.2 {}
+T {2 pF: a 0.1 us ramp lifts h past MNH, and h falls within 0.2 us after it} 1220 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2300 0 0 {name=MGD w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.48p ad=0.48p ps=2.96u pd=2.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1720 2270 0 0 {name=l_MGD_d lab=gp}
 C {lab_pin.sym} 1680 2300 0 0 {name=l_MGD_g lab=h}
 C {lab_pin.sym} 1720 2330 0 0 {name=l_MGD_s lab=vss}
 C {lab_pin.sym} 1720 2300 0 0 {name=l_MGD_b lab=vss}
-T {NOR of h and x into gp, its threshold near 1 V, so MPB lets go soon after the ramp} 1740 2240 0 0 0.2 0.2 {}
+T {NOR of h and x into gp, weak pull-down so its threshold sits near 1 V and MPB lets go soon after the ramp} 1740 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2300 0 0 {name=MPU w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=9.6p ad=9.6p ps=40.96u pd=40.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2220 2330 0 0 {name=l_MPU_d lab=gp}
@@ -273,3 +273,6 @@ C {lab_pin.sym} 1720 2630 0 0 {name=l_MPUX_d lab=pu}
 C {lab_pin.sym} 1680 2600 0 0 {name=l_MPUX_g lab=x}
 C {lab_pin.sym} 1720 2570 0 0 {name=l_MPUX_s lab=vdd}
 C {lab_pin.sym} 1720 2600 0 0 {name=l_MPUX_b lab=vdd}
+T {pull-up of the NOR, in series with MPUX} 2240 2240 0 0 0.2 0.2 {}
+T {second pull-down of the NOR} 1240 2540 0 0 0.2 0.2 {}
+T {second pull-up of the NOR} 1740 2540 0 0 0.2 0.2 {}
