@@ -55,7 +55,7 @@ test: netlist pytest signoff
 iip3: netlist venv
 	signoff sim signoff/echtap.toml iip3
 
-# the stretch row output_compression at the three sign-off corners, out of CI; about 10 CPU-minutes
+# the stretch row output_compression at the three sign-off corners, out of CI; about 5 CPU-minutes
 compression: netlist venv
 	signoff sim benches/compression.toml compression --out build/compression > build/compression.log 2>&1; \
 		status=$$?; cat build/compression.log; exit $$status
