@@ -15,7 +15,7 @@ NPN_RECORD := build/netlist/npn_nets.inc build/netlist/npn_record.inc
 CONFIGS := $(wildcard signoff/*.toml)
 COMMA := ,
 
-.PHONY: all netlist venv sim test pytest signoff iip3 level-mismatch blocks crossings results clean
+.PHONY: all netlist venv layout sim test pytest signoff iip3 level-mismatch blocks crossings results clean
 
 all: netlist venv
 
@@ -45,13 +45,33 @@ build/netlist/%.spice: xschem/%.sch
 $(NPN_RECORD) &: $(NETLISTS) spice/echtap.spice benches/fixture.inc echtap/netlist.py | $(VENV)/.installed
 	$(PYTHON) -m echtap.netlist record build/netlist benches/fixture.inc spice/echtap.spice $(NETLISTS)
 
+# Drawn core: Magic writes the GDS, and KLayout's Python module adds the EXTBlock that Magic leaves
+# off rppd. LVS reads the netlist without the cap_cpara wire-load estimates, which the extracted
+# capacitance replaces.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := attenuator
+
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
+
+build/layout/attenuator.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $(@D)/attenuator_magic.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 < /dev/null
+	@[ -s $(@D)/attenuator_magic.gds ] || { cat $(@D)/magic.log; echo "magic wrote no GDS"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/attenuator_magic.gds $@
+
+build/layout/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	grep -v -E '^X\S+ .* cparasitic( |$$)' $< > $@
+
 sim: netlist venv
 	signoff sim signoff/echtap.toml agc --corner tt
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist venv
+signoff: netlist layout venv
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
