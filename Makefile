@@ -56,7 +56,7 @@ layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
 
 build/layout/attenuator.gds: layout/core.tcl layout/extblock.py
 	@mkdir -p $(@D)
-	rm -f $(@D)/attenuator_magic.gds
+	rm -f $(@D)/attenuator_magic.gds $(@D)/*.mag
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 < /dev/null
 	@[ -s $(@D)/attenuator_magic.gds ] || { cat $(@D)/magic.log; echo "magic wrote no GDS"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/attenuator_magic.gds $@

@@ -136,7 +136,7 @@ foreach {name x y} [list \
 port_label vss metal1 [expr {3.5 * $pitch}] [expr {$tie_y + 0.5}] $index
 
 # output
+# No .mag is saved, because a later run would load it and draw over the old cell
 select top cell
-save attenuator
 gds write attenuator_magic.gds
 quit -noprompt
