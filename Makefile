@@ -50,16 +50,20 @@ $(NPN_RECORD) &: $(NETLISTS) spice/echtap.spice benches/fixture.inc echtap/netli
 # capacitance replaces.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN := attenuator
+DRAWN := attenuator gm_array
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
 
-build/layout/attenuator.gds: layout/core.tcl layout/extblock.py
+build/layout/attenuator.gds build/layout/gm_array.gds &: layout/core.tcl layout/extblock.py build/layout/npn_cells.gds
+	rm -f $(DRAWN:%=build/layout/%_magic.gds) build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 < /dev/null
+	@for cell in $(DRAWN); do [ -s build/layout/$${cell}_magic.gds ] || { cat build/layout/magic.log; echo "magic wrote no GDS of $$cell"; exit 1; }; done
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/extblock.py build/layout/$${cell}_magic.gds build/layout/$$cell.gds || exit 1; done
+
+# the kit's npn13G2 at the pairs' Nx, from its PCell, which Magic reads as it is
+build/layout/npn_cells.gds: layout/npn_cells.py
 	@mkdir -p $(@D)
-	rm -f $(@D)/attenuator_magic.gds $(@D)/*.mag
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 < /dev/null
-	@[ -s $(@D)/attenuator_magic.gds ] || { cat $(@D)/magic.log; echo "magic wrote no GDS"; exit 1; }
-	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/attenuator_magic.gds $@
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout NPN_GDS=$@ klayout -zz -r layout/npn_cells.py
 
 build/layout/%.spice: build/netlist/%.spice
 	@mkdir -p $(@D)

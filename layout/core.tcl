@@ -139,4 +139,144 @@ port_label vss metal1 [expr {3.5 * $pitch}] [expr {$tie_y + 0.5}] $index
 # No .mag is saved, because a later run would load it and draw over the old cell
 select top cell
 gds write attenuator_magic.gds
+
+# gm_array: pairs and loads
+# The vcm stage is not drawn yet
+load gm_array
+select top cell
+
+gds readonly true
+gds read npn_cells.gds
+load gm_array
+select top cell
+
+set load [device rppd {w 6 l 5.64 b 0 bar 0 guard 0}]
+set neutral [device cap_cmim {w 3.2 l 3.2}]
+
+# pair rows
+# Magic's outline of the kit's npn13G2 lies 0.07 um inside the GDS cell's, so the cells are placed
+# by their emitter origin
+# Each pair sits either side of the centre line with its emitters joined across it, tap 1 at
+# the top; P devices take the outn collector bus on the left and N devices outp on the right
+set row_pitch 8.5
+set bus_x 22.9
+set pad_x 27.0
+for {set k 1} {$k <= 5} {incr k} {
+    set y [expr {-($k - 1) * $row_pitch}]
+    if {$k < 5} {set nx 8; set right 16.3} else {set nx 3; set right 7.05}
+    set span [expr {($nx - 1) * 1.85}]
+    set origin [expr {-1.0 - $right}]
+    select top cell
+    box values [at [expr {$origin - 3.28}]] [at [expr {$y - 3.26}]] [at [expr {$origin - 3.28}]] [at [expr {$y - 3.26}]]
+    getcell npn13g2_nx$nx
+    identify Q${k}P
+    set corner [expr {-$origin - ($right - 0.07)}]
+    box values [at $corner] [at [expr {$y - 3.26}]] [at $corner] [at [expr {$y - 3.26}]]
+    getcell npn13g2_nx$nx h
+    identify Q${k}N
+
+    # tail strap
+    area metal2 -3.7 [expr {$y - 0.7}] 3.7 [expr {$y + 0.7}]
+
+    # collectors to the buses
+    foreach side {-1 1} {
+        set start [expr {$side * ($origin - 0.925)}]
+        set bus [expr {$side * -$bus_x}]
+        area metal1 [expr {min($start, $bus)}] [expr {$y + 1.02}] [expr {max($start, $bus)}] [expr {$y + 1.46}]
+        area metal1 [expr {$bus - 0.75}] [expr {$y + 0.7}] [expr {$bus + 0.75}] [expr {$y + 1.7}]
+        area m2c [expr {$bus - 0.6}] [expr {$y + 0.85}] [expr {$bus + 0.6}] [expr {$y + 1.55}]
+    }
+
+    # bases to the tap pads
+    foreach side {-1 1} {
+        set start [expr {$side * ($origin - 0.975)}]
+        set pad [expr {$side * -$pad_x}]
+        area metal1 [expr {min($start, $pad)}] [expr {$y - 1.26}] [expr {max($start, $pad)}] [expr {$y - 1.02}]
+        area metal1 [expr {$pad - 1.0}] [expr {$y - 1.6}] [expr {$pad + 1.0}] [expr {$y - 0.7}]
+    }
+    port_label t${k}p metal1 -$pad_x [expr {$y - 1.15}] [expr {2 * $k - 1}]
+    port_label t${k}n metal1 $pad_x [expr {$y - 1.15}] [expr {2 * $k}]
+    port_label tail$k metal2 0.0 $y [expr {10 + $k}]
+}
+
+# loads
+set load_y [expr {3.78 + 1.0 + 3.255}]
+place $load RLN -$bus_x $load_y 6.0 6.51
+place $load RLP $bus_x $load_y 6.0 6.51
+set bottom [expr {-4 * $row_pitch - 2.0}]
+foreach bus [list -$bus_x $bus_x] {
+    area metal2 [expr {$bus - 0.75}] $bottom [expr {$bus + 0.75}] [expr {$load_y - 2.95}]
+}
+set rail [expr {$load_y + 2.95}]
+area metal1 [expr {-$bus_x - 3.0}] $rail [expr {$bus_x + 3.0}] [expr {$rail + 1.0}]
+
+# neutralizing capacitors
+# Each top plate goes to the collector bus on its own side, so the bottom plates cross over from
+# the opposite tap 1 base, P on metal4 and N on metal3
+proc stack {x y layers} {
+    foreach layer $layers {
+        if {[string match v* $layer] || $layer eq "m2c"} {
+            area $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        } else {
+            area $layer [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        }
+    }
+}
+
+set cap_x 5.0
+set cap_y 7.2
+set tab_y 4.2
+set cross_y 2.0
+set riser_x 19.2
+set drop_x 17.5
+place $neutral CN1P $cap_x $cap_y 4.4 4.4
+place $neutral CN1N -$cap_x $cap_y 4.4 4.4
+foreach side {1 -1} {
+    set cap [expr {$side * $cap_x}]
+    set drop [expr {$side * $drop_x}]
+    set bus [expr {$side * $bus_x}]
+
+    # top plate to the bus
+    area metal6 [expr {min($cap, $drop) - 1.0}] [expr {$cap_y - 1.0}] [expr {max($cap, $drop) + 1.0}] [expr {$cap_y + 1.0}]
+    area metal5 [expr {$drop - 0.8}] [expr {$cap_y - 0.8}] [expr {$drop + 0.8}] [expr {$cap_y + 0.8}]
+    area v5 [expr {$drop - 0.5}] [expr {$cap_y - 0.5}] [expr {$drop + 0.5}] [expr {$cap_y + 0.5}]
+    stack $drop $cap_y {metal4 v4 metal3 v3 metal2 v2}
+    area metal2 [expr {$drop - 0.4}] 4.0 [expr {$drop + 0.4}] $cap_y
+    area metal2 [expr {min($drop, $bus) - 0.4}] 4.0 [expr {max($drop, $bus) + 0.4}] 5.0
+
+    # bottom plate tab
+    area metal5 [expr {$cap - 0.6}] [expr {$tab_y - 0.5}] [expr {$cap + 0.6}] [expr {$cap_y - 1.6}]
+}
+
+# t1p across on metal4 to CN1P
+set riser [expr {-$riser_x}]
+area metal1 [expr {$riser - 0.5}] -1.6 [expr {$riser + 0.5}] -0.7
+stack $riser -1.15 {m2c metal2 v2 metal3 v3 metal4}
+area metal4 [expr {$riser - 0.4}] -1.15 [expr {$riser + 0.4}] $cross_y
+area metal4 [expr {$riser - 0.4}] [expr {$cross_y - 0.4}] [expr {$cap_x + 0.4}] [expr {$cross_y + 0.4}]
+area metal4 [expr {$cap_x - 0.4}] $cross_y [expr {$cap_x + 0.4}] $tab_y
+stack $cap_x $tab_y {metal4 v4}
+
+# t1n across on metal3 to CN1N
+set riser $riser_x
+area metal1 [expr {$riser - 0.5}] -1.6 [expr {$riser + 0.5}] -0.7
+stack $riser -1.15 {m2c metal2 v2 metal3}
+area metal3 [expr {$riser - 0.4}] -1.15 [expr {$riser + 0.4}] $cross_y
+area metal3 [expr {-$cap_x - 0.4}] [expr {$cross_y - 0.4}] [expr {$riser + 0.4}] [expr {$cross_y + 0.4}]
+area metal3 [expr {-$cap_x - 0.4}] $cross_y [expr {-$cap_x + 0.4}] $tab_y
+stack -$cap_x $tab_y {metal3 v3 metal4 v4}
+
+# substrate tie
+set tie_y [expr {-4 * $row_pitch - 3.33 - 3.0}]
+area psd [expr {-$pad_x}] $tie_y $pad_x [expr {$tie_y + 1.0}]
+area psc [expr {-$pad_x + 0.2}] [expr {$tie_y + 0.3}] [expr {$pad_x - 0.2}] [expr {$tie_y + 0.7}]
+area metal1 [expr {-$pad_x + 0.2}] [expr {$tie_y + 0.2}] [expr {$pad_x - 0.2}] [expr {$tie_y + 0.8}]
+
+port_label outp metal2 $bus_x [expr {-2 * $row_pitch}] 16
+port_label outn metal2 -$bus_x [expr {-2 * $row_pitch}] 17
+port_label vdd metal1 0.0 [expr {$rail + 0.5}] 18
+port_label vss metal1 0.0 [expr {$tie_y + 0.5}] 19
+
+select top cell
+gds write gm_array_magic.gds
 quit -noprompt
