@@ -45,11 +45,10 @@ build/netlist/%.spice: xschem/%.sch
 $(NPN_RECORD) &: $(NETLISTS) spice/echtap.spice benches/fixture.inc echtap/netlist.py | $(VENV)/.installed
 	$(PYTHON) -m echtap.netlist record build/netlist benches/fixture.inc spice/echtap.spice $(NETLISTS)
 
-# Drawn core: Magic writes the GDS, and KLayout's Python module adds the EXTBlock that Magic leaves
-# off rppd. LVS reads the netlist without the cap_cpara wire-load estimates, which the extracted
+# Drawn core: Magic writes the GDS, and a KLayout script adds the EXTBlock that Magic leaves off
+# rppd. LVS reads the netlist without the cap_cpara wire-load estimates, which the extracted
 # capacitance replaces.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := attenuator gm_array
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
@@ -58,7 +57,8 @@ build/layout/attenuator.gds build/layout/gm_array.gds &: layout/core.tcl layout/
 	rm -f $(DRAWN:%=build/layout/%_magic.gds) build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 < /dev/null
 	@for cell in $(DRAWN); do [ -s build/layout/$${cell}_magic.gds ] || { cat build/layout/magic.log; echo "magic wrote no GDS of $$cell"; exit 1; }; done
-	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/extblock.py build/layout/$${cell}_magic.gds build/layout/$$cell.gds || exit 1; done
+	for cell in $(DRAWN); do EXTBLOCK_SOURCE=build/layout/$${cell}_magic.gds EXTBLOCK_TARGET=build/layout/$$cell.gds \
+		klayout -zz -r layout/extblock.py || exit 1; done
 
 # the kit's npn13G2 at the pairs' Nx, from its PCell, which Magic reads as it is
 build/layout/npn_cells.gds: layout/npn_cells.py

@@ -1,6 +1,6 @@
 # Drawn core
 
-`layout/core.tcl` draws the attenuator and the gm_array from the kit's device generators in one Magic run, and `make layout` writes their GDS under build/layout. Magic leaves EXTBlock off rppd, so `layout/extblock.py` adds it over every rppd body with KLayout's Python module. The npn13G2 devices are the kit's own PCell (`layout/npn_cells.py`), which Magic reads as it is after `gds readonly true`.
+`layout/core.tcl` draws the attenuator and the gm_array from the kit's device generators in one Magic run, and `make layout` writes their GDS under build/layout. Magic leaves EXTBlock off rppd, so a KLayout script (`layout/extblock.py`) adds it over every rppd body. The npn13G2 devices are the kit's own PCell (`layout/npn_cells.py`), which Magic reads as it is after `gds readonly true`.
 
 ## Attenuator
 
