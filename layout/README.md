@@ -16,7 +16,7 @@ Note that the pairs are not common-centroid yet. Each side of a pair is one npn1
 
 ## Results
 
-Figures from `signoff run signoff/echtap_core.toml` on commit f1a39af, simulated on the extracted attenuator.
+Figures from `signoff run signoff/echtap_core.toml` on commit f306878, simulated on the extracted attenuator.
 
 | check or row | tt | slow_cold | fast_hot |
 |---|---|---|---|
