@@ -1,4 +1,4 @@
-# Echtap drawn core: attenuator ladder from the kit's device generators
+# Echtap drawn core: attenuator and gm_array from the kit's devices
 
 drc off
 snap internal
