@@ -15,7 +15,7 @@ NPN_RECORD := build/netlist/npn_nets.inc build/netlist/npn_record.inc
 CONFIGS := $(wildcard signoff/*.toml)
 COMMA := ,
 
-.PHONY: all netlist venv sim test pytest signoff iip3 compression level-mismatch blocks crossings results clean
+.PHONY: all netlist venv layout sim test pytest signoff iip3 compression level-mismatch blocks crossings results clean
 
 all: netlist venv
 
@@ -45,13 +45,37 @@ build/netlist/%.spice: xschem/%.sch
 $(NPN_RECORD) &: $(NETLISTS) spice/echtap.spice benches/fixture.inc echtap/netlist.py | $(VENV)/.installed
 	$(PYTHON) -m echtap.netlist record build/netlist benches/fixture.inc spice/echtap.spice $(NETLISTS)
 
+# Drawn core: Magic writes the GDS, and a KLayout script adds the EXTBlock that Magic leaves off
+# rppd. LVS reads the netlist without the cap_cpara wire-load estimates, which the extracted
+# capacitance replaces.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := attenuator gm_array
+
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
+
+build/layout/attenuator.gds build/layout/gm_array.gds &: layout/core.tcl layout/extblock.py build/layout/npn_cells.gds
+	rm -f $(DRAWN:%=build/layout/%_magic.gds) build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 < /dev/null
+	@for cell in $(DRAWN); do [ -s build/layout/$${cell}_magic.gds ] || { cat build/layout/magic.log; echo "magic wrote no GDS of $$cell"; exit 1; }; done
+	for cell in $(DRAWN); do EXTBLOCK_SOURCE=build/layout/$${cell}_magic.gds EXTBLOCK_TARGET=build/layout/$$cell.gds \
+		klayout -zz -r layout/extblock.py || exit 1; done
+
+# the kit's npn13G2 at the pairs' Nx, from its PCell, which Magic reads as it is
+build/layout/npn_cells.gds: layout/npn_cells.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout NPN_GDS=$@ klayout -zz -r layout/npn_cells.py
+
+build/layout/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	grep -v -E '^X\S+ .* cparasitic( |$$)' $< > $@
+
 sim: netlist venv
 	signoff sim signoff/echtap.toml agc --corner tt
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist venv
+signoff: netlist layout venv
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
