@@ -197,8 +197,9 @@ others are the specification's. A finding whose cover still misses stands in ``s
        at power-up.
      - A comparator-driven pull-up charges vcm while the supply ramps and turns off once vcm is
        up.
-     - Rows vce_power_up (``agc``, whole chain from a 0.1 us ramp), vce_slow_ramp
-       (``signal_start``, 1 nF and a 1 us ramp), vce_settle and vce_windup (ours).
+     - Rows vce_power_up and vce_slow_ramp (``vce`` bench, whole chain, 100 pF with a 0.1 us ramp
+       and 1 nF with a 1 us ramp, at 1.71 and 1.89 V), vce_acquisition, vce_settle and
+       vce_windup (ours). The pull-up is now part of the vcm loop (finding W2).
    * - V10
      - The tap 1 pair compressed 0.64 dB at tt and 1.1 dB at slow_cold at the setpoint.
      - Constant follower bias and the higher load, worth about 0.3 dB.
@@ -246,6 +247,82 @@ others are the specification's. A finding whose cover still misses stands in ``s
      - The detector's common mode is 1.22 V, which leaves about 0.5 V (well under 1 nA at -40 C);
        the end currents come from PMOS mirrors; the comment gives 0.3 uA.
      - ``integrator`` and ``blk_expgen`` benches.
+
+Review of the repaired chain
+----------------------------
+
+The repaired chain was read again netlist by netlist, with operating points of every device at
+five corners, five power-up transients, a supply step while tracking in slow mode and slow-mode
+steps at the three corners. One locked row changed with it: vce now also runs at 1.89 V at every
+corner, because the corners pair cold with the low supply. Rows marked as ours are in
+``signoff/echtap.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 32 28
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - At power-up the integrator's top-clamp reference XQCB, whose collector sat on vdd, reached
+       Vce 1.68 V at slow_cold (1.88 V at -40 C and 1.89 V), and the squaring cells 1.51 V
+       (1.60 V). The Vce rows of the loop runs read only the gm pairs and followers, and the slow
+       ramp ran on a block bench with behavioural tails.
+     - XQCB's collector sits on a PMOS diode. A 10 pF capacitor holds the detector's follower bias
+       low while vdd ramps, so the cell bases are up before the tails start. Every Vce figure is
+       the highest over every npn13G2 of the run's own netlist, from a save list that
+       ``make netlist`` writes from the leaf netlists, and a record that lacks any device fails.
+     - The locked vce row and ours, vce_power_up (100 pF, 0.1 us ramp) and vce_slow_ramp (1 nF,
+       1 us ramp), all from the ``vce`` bench on the whole chain at 1.71 and 1.89 V at every
+       corner; vce_acquisition (``agc``), vce_settle and vce_windup over every device.
+   * - W2
+     - vcm was 2.2 kohm to vdd with a comparator pull-up, so the coupling capacitors recovered in
+       microseconds and no operating point converged by direct Newton. A whole CI run took 248
+       CPU-minutes.
+     - vcm is held by a loop: a current-mirror OTA compares it with the old generator's level
+       and drives a 100:1 PMOS source against a replica-biased PMOS follower, with a separate
+       pull-up that only runs while vdd ramps or vcm lags. Output compression became the make
+       target ``compression``. Direct Newton still fails, now traced to the expgen as a whole
+       (a dozen nodes on MOS junctions must be held before it converges), so the gain bench
+       keeps gmin stepping and prints its iteration count after each operating point.
+     - Row vcm_loop (ours, ``vcm_loop`` bench, at least 45 deg with 100 pF and 1 nF). Open: the
+       CPU time of a whole CI run, listed in ``signoff/pending`` as ci-cpu.
+   * - W3
+     - When the vctrl driver let go as agc_en rose, vctrl jumped from 0.53 to 0.72 V within 8 ns
+       and the level dipped 2 dB, because the output source turned on before its sink.
+     - The output stage's source and sink run at all times and agc_en only steers their drains
+       between vctrl and a rail, and in manual mode the tail runs through a dummy pair so the
+       mirror stays at its operating point.
+     - Row handover_released (ours, ``settle`` bench start, vctrl let go at the agc_en edge),
+       beside handover_excursion with the 10 kohm driver.
+   * - W4
+     - integrator_stability was judged with an ideal PTAT bias and a 60 kohm load to an ideal
+       0.6 V.
+     - The integrator bench is biased from the expgen's ib_int and loaded by the expgen's own
+       vctrl input, balanced at 0.7 V.
+     - integrator_stability.
+   * - W5
+     - function_slow accepted a level still moving with a 1.0 to 1.7 us time constant.
+     - The slow-mode level is the final value of an exponential fitted to the last microsecond.
+     - function_slow, and pytest.
+   * - W6
+     - A 100 mV supply step moved vctrl by 80 mV at once in slow mode, 2.5 to 2.8 dB of level,
+       because the output device was a PMOS from vdd with its gate on the Miller node.
+     - The gain device is an NMOS from vss with the Miller capacitor from vctrl to its gate,
+       against a PMOS source biased from a diode to vdd. vctrl now moves by 15 to 20 mV.
+     - Row supply_step (ours, ``agc_slow`` bench, at most 0.5 dB). Open: the level still moves
+       by 0.89 to 1.29 dB, listed in ``signoff/pending``.
+   * - W7
+     - The slow-to-fast settling ratio on transistors was 10.1, 9.6 and 4.1 at tt, slow_cold and
+       fast_hot, because fast mode rang at fast_hot.
+     - The Miller zero resistor was resized for the NMOS gain device, so its left-half-plane
+       zero sits near 3.5 MHz and fast mode no longer rings. The tail still switches 10:1, so
+       slew and gm scale together.
+     - Row speed_ratio_transistors (ours, ``settle`` bench, the same step repeated in slow mode
+       in the same run, 8 to 12 at every corner). The specification's speed_ratio waits for the
+       model.
 
 Crossings
 ---------

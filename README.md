@@ -70,14 +70,25 @@ Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of comm
 | cell | what it does |
 |---|---|
 | attenuator | rppd R-2R ladder per side, 50 ohm series and 100 ohm shunts to vcm, with a separate 100 ohm termination at tap 5, so every tap is 6.02 dB below the last |
-| gm_array | five npn13G2 pairs on one 256 ohm rppd load per side: Nx = 8 on taps 1 to 4, and Nx = 3 on tap 5, whose higher emitter resistance widens the last step; the tap 1 pair carries MIM caps that cancel the feed-through of its collector-base capacitance; vcm sits a PTAT drop of 0.46 V below vdd, and a comparator-driven PMOS charges the driver's coupling capacitors through vcm while the supply ramps |
+| gm_array | five npn13G2 pairs on one 256 ohm rppd load per side: Nx = 8 on taps 1 to 4, and Nx = 3 on tap 5, whose higher emitter resistance widens the last step; the tap 1 pair carries MIM caps that cancel the feed-through of its collector-base capacitance; vcm sits a PTAT drop of 0.46 V below vdd, held by a loop (a current-mirror OTA driving a 100:1 PMOS source against a replica-biased PMOS follower), with a pull-up that charges the driver's coupling capacitors only while the supply ramps or vcm lags |
 | expgen | iref mirrors, a delta-VBE PTAT core of 8 against 64 unit devices with start-up, a five-node rppd chain fed by equal PMOS sources and sunk at its ends through a linear split steered by vctrl, PTAT end currents from PMOS mirrors, a chain level loop, the emitter-coupled interpolator (four unit devices a tap) with collector cascodes, and 1:2 then 1:25 mirrors to the tails (2.5 mA PTAT in all), each mirror kept alive by about 14 nA PTAT while its tap is off; 150 uA constant for the followers |
 | buffer | npn13G2 emitter followers with 2.4 mA NMOS sinks, 16:1 from the constant reference |
-| detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) of 16 outer and 32 middle unit devices each, rsil loads whose temperature coefficient holds the gain per dB up at 85 C |
-| integrator | undegenerated npn13G2 pair, 24 units a side, tail 20 uA fast and 2 uA slow switched at the mirror gate; PMOS output stage against a 40 uA sink; 7 pF Miller capacitor; windup clamps at the bottom and top of vctrl; agc_en low opens the pair's tail, turns the output stage off both ways and parks its gate on a replica |
+| detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) of 16 outer and 32 middle unit devices each, rsil loads whose temperature coefficient holds the gain per dB up at 85 C; 10 pF on the follower bias raises the cell bases before the tails start at power-up |
+| integrator | undegenerated npn13G2 pair, 24 units a side, tail 20 uA fast and 2 uA slow switched at the mirror gate; an NMOS gain device from vss against a 40 uA PMOS source, with the 10 pF Miller capacitor and its 27 um rppd zero resistor from vctrl to the NMOS gate, so vctrl is referred to the ground the expgen reads it against; windup clamps at the bottom and top of vctrl; agc_en low steers the output stage's drains off vctrl, moves the tail to a dummy pair and parks the gate on a replica, so the hand-over is bumpless |
 
 The *Design review* in doc/ lists the findings on the plan and the tests that cover them, and
 each design failure met on the way has a short note of its own under doc/.
+
+## Drawn core
+
+The attenuator is drawn by `layout/core.tcl` (`make layout`), with both ladder halves mirrored
+about the vcm rail and dummies at the row ends. It passes DRC and LVS in `signoff run
+signoff/echtap_core.toml`, whose row core_s11 judges the extracted ladder into the pairs' bases.
+The gm array's pairs, loads and neutralizing capacitors are drawn too, but its vcm stage is not
+yet, so the whole chain still simulates both cells from their schematics. The notes are in
+`layout/README.md`.
+
+![Drawn attenuator](doc/layout/attenuator.png)
 
 ## Pins
 
@@ -100,7 +111,7 @@ Two commands do everything on a fresh machine of this kind, including the Python
 | `make sim` | netlists the leaf cells and runs the main job: the whole chain levelling a -12 dBm tone at 1.9 GHz to the -10 dBm setpoint, at the typical corner, printing its figures |
 | `make test` | runs the measurement scripts' tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-The project needs these tools, which come with the machine: ngspice, xschem, the IHP SG13G2 kit
+The project needs these tools, which come with the machine: ngspice, xschem, Magic, KLayout, the IHP SG13G2 kit
 under `$PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off command. `signoff run`
 simulates every bench at every corner and judges each row of the specification; its last line
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
@@ -117,6 +128,8 @@ Longer runs are make targets whose results are recorded in `doc/`:
 | `make blocks` | the block benches of every leaf cell at the three sign-off corners |
 | `make crossings` | each block's shortest bench at ss, 85 C and 1.71 V, at ff, -40 C and 1.71 V, and with the passives at both extremes |
 | `make iip3` | the stretch two-tone bench on its own |
+| `make compression` | the stretch output compression bench at the three corners (recorded in *Output compression at maximum gain*) |
+| `make layout` | the drawn core: Magic writes the GDS of the attenuator and the gm array's drawn part under build/layout/ |
 
 ## Layout of the repository
 
@@ -126,6 +139,7 @@ Longer runs are make targets whose results are recorded in `doc/`:
 | `spice/echtap.spice` | the top level, which only instantiates the leaves |
 | `benches/` | one ngspice deck for each row, block benches under `blocks/`, and `blocks.toml`, the design configuration that runs them |
 | `echtap/` | measurement scripts that turn a deck's waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic script of the drawn core and its notes |
+| `signoff/` | the sign-off configurations (the whole chain, and the drawn core of kind analog), the locked limits and the pending list |
 | `doc/` | the design review and notes on design failures |
 | `tests/` | tests of the measurement scripts, and planted faults |
