@@ -3,7 +3,7 @@ Echtap collector-emitter voltages: a -4 dBm burst at the +10 dB point, and two p
 .include benches/fixture.inc
 * every npn13G2's collector and emitter, and the nets that the search and the post read
 .include build/netlist/npn_nets.inc
-.save v(srcp) v(srcn) v(vctrl)
+.save v(srcp) v(srcn) v(vctrl) v(vdd)
 .param vset_v=0.1 agc_from_v=0 agc_v=0 agc_on_s=0 fast_v={vdd} slow_from_s=1
 .param f0=0.9e9
 .param emf={2*sqrt(2*100*1e-3*10**(-4/10))}
