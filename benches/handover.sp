@@ -126,6 +126,8 @@ if failed = 0
   echo "excursion_db = $&excursion"
   echo "level_manual_dbm = $&level_manual"
   echo "level_loop_dbm = $&level_loop"
+  let loop_error = abs(level_loop + 10)
+  echo "loop_error_db = $&loop_error"
   echo "level_end_dbm = $&level_end"
 else
   echo "handover: a measure failed"

@@ -296,7 +296,10 @@ corner, because the corners pair cold with the low supply. Rows marked as ours a
        between vctrl and a rail, and in manual mode the tail runs through a dummy pair so the
        mirror stays at its operating point.
      - Row handover_released (ours, ``settle`` bench start, vctrl let go at the agc_en edge),
-       beside handover_excursion with the 10 kohm driver.
+       beside handover_excursion with the 10 kohm driver. Open: with that driver on vctrl the
+       loop does not reach the setpoint within its phase at slow_cold, because the output source
+       is only a PTAT 40 uA, so row handover_levelled (ours) misses there and is listed in
+       ``signoff/pending``.
    * - W4
      - integrator_stability was judged with an ideal PTAT bias and a 60 kohm load to an ideal
        0.6 V.
