@@ -117,8 +117,9 @@ simulates every bench at every corner and judges each row of the specification; 
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason.
 
-On 8 cores `make test` takes about 30 minutes and 218 CPU-minutes (clean-clone CI run). That is
-over the budget of about 150 CPU-minutes, and is listed in `signoff/pending`.
+On 8 cores `make test` took 75 minutes and 285 CPU-minutes in the clean-clone CI run of 438aa5b,
+where the settle bench's runs at tt and slow_cold timed out. That is over the budget of about 150
+CPU-minutes, and is listed in `signoff/pending`.
 
 Longer runs are make targets whose results are recorded in `doc/`:
 
