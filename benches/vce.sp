@@ -49,7 +49,10 @@ alter vvctrl dc = point
 echo "vctrl_10db_v = $&point"
 
 * burst from the operating point, open loop
-tran 10p 30n 0 10p
+* Every peak comes in the first 5 ns. In the six runs of the clean-clone CI run of 438aa5b
+* (schematic), the first 10 ns of the 30 ns burst held the same highest Vce to 0.1 mV, and the
+* cycles after them stayed 0.1 to 0.6 mV lower, so the burst lasts 10 ns.
+tran 10p 10n 0 10p
 set filetype=binary
 write vce.raw
 
@@ -74,7 +77,8 @@ alter cinp = 1n
 alter cinn = 1n
 alter @vsupply[pwl] = [ 0 0 1u $&supply_v ]
 alter @vagc[pwl] = [ 0 0 1u $&supply_v ]
-tran 10n 5u 0 20n uic
+* vctrl was at rest by 3.6 us in every case of that run, so 4 us leave the 0.5 us window whole.
+tran 10n 4u 0 20n uic
 write slow_ramp.raw
 .endc
 .end
