@@ -1,0 +1,22 @@
+# Gain operating points from a neighbour's solution
+
+Every operating point of the gain bench still costs 284 to 733 Newton iterations, because each AC
+analysis in ngspice 45 starts its operating point from the junction guesses and never from the
+solution before it. We tried three ways of giving it a start near the answer, at tt on the
+schematic, against the bench as it is (19352 iterations and 30.5 CPU-seconds for its 43 points).
+
+With a nodeset on every node of the chain, taken from the operating point at vctrl = 0.7 V and
+direct Newton allowed again, the points from 0.64 to 0.96 V converged in 15 to 20 iterations
+each. Every other point failed direct Newton and fell back to gmin stepping, so the run took 15498
+iterations but 45.8 CPU-seconds, and lowering the first iteration limit (itl1) to 40 changed
+neither. The same nodesets with gmin stepping kept (noopiter) took 19449 iterations and 42.7
+CPU-seconds. The gain itself agreed with the bench to 5e-8 dB in both runs.
+
+Nodesets only on the 519 nodes that move by less than 50 mV between vctrl = 0.2 and 1.2 V made
+things worse (23952 iterations, 181 CPU-seconds), because the tail nodes, the interpolator
+collectors and the self-heating nodes of the gm pairs, which follow vctrl, were then far off.
+Source stepping instead of gmin stepping (gminsteps = 0) failed at the first point.
+
+A nodeset file holds one set of values for the whole run, and ngspice has no command that changes
+nodesets without parsing the circuit again, which would also draw the mismatch samples afresh. The
+bench therefore keeps gmin stepping in factors of 2 from the junction start.
