@@ -43,10 +43,10 @@
 .nodeset v(xexpgen.xrd.dt)=0.0000 v(xexpgen.xrptat.dt)=0.0000 v(xexpgen.xrrefb.dt)=0.0000 v(xexpgen.xrs1.dt)=0.0000 v(xexpgen.xrs2.dt)=0.0000 v(xexpgen.xrs3.dt)=0.0000
 .nodeset v(xexpgen.xrs4.dt)=0.0000 v(xexpgen.xrvr.dt)=0.0000 v(xexpgen.ya)=0.7824 v(xexpgen.yb)=0.7773 v(xint.ce)=0.3797 v(xint.clamp)=0.0000
 .nodeset v(xint.cp)=1.2814 v(xint.cpb)=0.7875 v(xint.dhigh)=1.6837 v(xint.enn)=0.0000 v(xint.fastn)=0.0000 v(xint.gf)=0.7741
-.nodeset v(xint.kg)=0.7741 v(xint.mir)=0.7570 v(xint.mnd)=0.6712 v(xint.mpd)=1.0953 v(xint.park)=0.9235 v(xint.pb)=0.7634
+.nodeset v(xint.mir)=0.7570 v(xint.mnd)=0.6712 v(xint.mpd)=1.0953 v(xint.park)=0.9235 v(xint.pb)=0.7634
 .nodeset v(xint.rp)=0.7654 v(xint.sd8)=1.7074 v(xint.sx8)=1.7074 v(xint.tail)=0.4556 v(xint.tsw)=0.4486 v(xint.vrb)=0.7668
 .nodeset v(xint.vref)=1.1459 v(xint.x)=0.9233 v(xint.xcm.1)=0.7000 v(xint.xqca.s1)=0.0000 v(xint.xqca.t)=0.0000 v(xint.xqcb.s1)=0.0000
-.nodeset v(xint.xqcb.t)=0.0054 v(xint.xqn0.s1)=0.0000 v(xint.xqn0.t)=0.0008 v(xint.xqn1.s1)=0.0000 v(xint.xqn1.t)=0.0008 v(xint.xqn2.s1)=0.0000
+.nodeset v(xint.xqcb.t)=0.0054 v(xint.te)=0.0010 v(xint.xqct.s1)=0.0000 v(xint.xqct.t)=0.0054 v(xint.xqn0.s1)=0.0000 v(xint.xqn0.t)=0.0008 v(xint.xqn1.s1)=0.0000 v(xint.xqn1.t)=0.0008 v(xint.xqn2.s1)=0.0000
 .nodeset v(xint.xqn2.t)=0.0008 v(xint.xqn3.s1)=0.0000 v(xint.xqn3.t)=0.0008 v(xint.xqn4.s1)=0.0000 v(xint.xqn4.t)=0.0008 v(xint.xqn5.s1)=0.0000
 .nodeset v(xint.xqn5.t)=0.0008 v(xint.xqn6.s1)=0.0000 v(xint.xqn6.t)=0.0008 v(xint.xqn7.s1)=0.0000 v(xint.xqn7.t)=0.0008 v(xint.xqn8.s1)=0.0000
 .nodeset v(xint.xqn8.t)=0.0008 v(xint.xqn9.s1)=0.0000 v(xint.xqn9.t)=0.0008 v(xint.xqn10.s1)=0.0000 v(xint.xqn10.t)=0.0008 v(xint.xqn11.s1)=0.0000

@@ -385,11 +385,18 @@ C {lab_pin.sym} 1420 2570 0 0 {name=l3374 lab=cpb}
 C {lab_pin.sym} 1380 2600 0 0 {name=l3375 lab=vref}
 C {lab_pin.sym} 1420 2630 0 0 {name=l3376 lab=ce}
 C {lab_pin.sym} 1420 2600 0 0 {name=l3377 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2600 0 0 {name=MCT model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/npn13G2.sym} 1600 2600 0 0 {name=QCT model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 2570 0 0 {name=l3378 lab=ce}
-C {lab_pin.sym} 1580 2600 0 0 {name=l3379 lab=kg}
-C {lab_pin.sym} 1620 2630 0 0 {name=l3380 lab=vss}
+C {lab_pin.sym} 1580 2600 0 0 {name=l3379 lab=vrb}
+C {lab_pin.sym} 1620 2630 0 0 {name=l3380 lab=te}
 C {lab_pin.sym} 1620 2600 0 0 {name=l3381 lab=vss}
+T {tail mirrored from QRF: it flows only as far as the reference has come up, so it cannot pull ce down under bases that are still low} 1640 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2800 0 0 {name=MCT model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 2770 0 0 {name=l3390 lab=te}
+C {lab_pin.sym} 1580 2800 0 0 {name=l3391 lab=agc_en}
+C {lab_pin.sym} 1620 2830 0 0 {name=l3392 lab=vss}
+C {lab_pin.sym} 1620 2800 0 0 {name=l3393 lab=vss}
+T {agc_en high: the tail on. Wide, so its drop of under 1 mV leaves the mirror ratio alone} 1640 2740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2600 0 0 {name=MCP model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 2630 0 0 {name=l3382 lab=cp}
 C {lab_pin.sym} 1780 2600 0 0 {name=l3383 lab=cp}
@@ -465,13 +472,13 @@ C {lab_pin.sym} 380 3100 0 0 {name=l5006 lab=pb}
 C {lab_pin.sym} 420 3070 0 0 {name=l5007 lab=vdd}
 C {lab_pin.sym} 420 3100 0 0 {name=l5008 lab=vdd}
 T {one MP unit: pb sits a fixed VSG below vdd} 440 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 3100 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3100 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=8 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 3130 0 0 {name=l5009 lab=mpd}
 C {lab_pin.sym} 580 3100 0 0 {name=l5010 lab=pb}
 C {lab_pin.sym} 620 3070 0 0 {name=l5011 lab=vdd}
 C {lab_pin.sym} 620 3100 0 0 {name=l5012 lab=vdd}
-T {40 uA source: a supply step leaves its VSG alone} 640 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 3100 0 0 {name=MN model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=4 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {80 uA source: it must outpull a 10 kohm driver left on vctrl at -40 C, and a supply step leaves its VSG alone} 640 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3100 0 0 {name=MN model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=8 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 3070 0 0 {name=l5013 lab=mnd}
 C {lab_pin.sym} 780 3100 0 0 {name=l5014 lab=x}
 C {lab_pin.sym} 820 3130 0 0 {name=l5015 lab=vss}
@@ -501,7 +508,7 @@ C {lab_pin.sym} 1580 3100 0 0 {name=l5030 lab=agc_en}
 C {lab_pin.sym} 1620 3070 0 0 {name=l5031 lab=vdd}
 C {lab_pin.sym} 1620 3100 0 0 {name=l5032 lab=vdd}
 T {agc_en low: MN from vdd} 1640 3040 0 0 0.2 0.2 {}
-T {park: in manual mode x sits where MN carries the 40 uA of MP} 200 3300 0 0 0.2 0.2 {}
+T {park: in manual mode x sits where MN carries the 80 uA of MP} 200 3300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 3400 0 0 {name=MPK model=sg13_hv_pmos spiceprefix=X w=20u l=2u ng=1 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 3430 0 0 {name=l5033 lab=park}
 C {lab_pin.sym} 180 3400 0 0 {name=l5034 lab=pb}
@@ -526,7 +533,7 @@ C {lab_pin.sym} 780 3400 0 0 {name=l5046 lab=agc_en}
 C {lab_pin.sym} 820 3370 0 0 {name=l5047 lab=park}
 C {lab_pin.sym} 820 3400 0 0 {name=l5048 lab=vdd}
 T {PMOS half of the gate: near 1 V at slow_cold the NMOS alone is weak} 840 3340 0 0 0.2 0.2 {}
-T {windup clamp at the floor: only what MNR draws beyond MTHP reaches MCD, so the clamp is idle while MN carries under 120 uA} 200 3600 0 0 0.2 0.2 {}
+T {windup clamp at the floor: only what MNR draws beyond MTHP reaches MCD, so the clamp is idle while MN carries under 240 uA} 200 3600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 3700 0 0 {name=MNT model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 3670 0 0 {name=l5049 lab=dhigh}
 C {lab_pin.sym} 180 3700 0 0 {name=l5050 lab=x}
@@ -570,18 +577,6 @@ C {lab_pin.sym} 1420 3730 0 0 {name=l5075 lab=vss}
 C {lab_pin.sym} 1420 3700 0 0 {name=l5076 lab=vss}
 T {0.13 uA: holds the clamp gate at vss while idle} 1440 3640 0 0 0.2 0.2 {}
 T {top clamp: above vref the pair QCA, QCB lifts x, so vctrl stops near 1.3 V and x does not wind up} 200 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 4000 0 0 {name=MKE model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 3970 0 0 {name=l5077 lab=ibias}
-C {lab_pin.sym} 180 4000 0 0 {name=l5078 lab=agc_en}
-C {lab_pin.sym} 220 4030 0 0 {name=l5079 lab=kg}
-C {lab_pin.sym} 220 4000 0 0 {name=l5080 lab=vss}
-T {agc_en high: MCT gate on ibias} 240 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 4000 0 0 {name=MKGO model=sg13_hv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 3970 0 0 {name=l5081 lab=kg}
-C {lab_pin.sym} 380 4000 0 0 {name=l5082 lab=enn}
-C {lab_pin.sym} 420 4030 0 0 {name=l5083 lab=vss}
-C {lab_pin.sym} 420 4000 0 0 {name=l5084 lab=vss}
-T {weak: holds the clamp tail gate low} 440 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 4000 0 0 {name=MCPB model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 4030 0 0 {name=l5085 lab=cpb}
 C {lab_pin.sym} 580 4000 0 0 {name=l5086 lab=cpb}
@@ -630,3 +625,6 @@ T {25 nA: keeps the dummies defined in auto mode} 840 4440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 4500 0 0 {name=CW18 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1000 4470 0 0 {name=l5115 lab=dtail}
 C {lab_pin.sym} 1000 4530 0 0 {name=l5116 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 4200 0 0 {name=CW19 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 4170 0 0 {name=l5117 lab=te}
+C {lab_pin.sym} 1200 4230 0 0 {name=l5118 lab=vss}
