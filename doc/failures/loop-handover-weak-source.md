@@ -9,5 +9,11 @@ DAC takes most of it before vctrl reaches the loop's level. The loop phase then 
 was met only because its span was measured against that unlevelled level.
 
 The hand-over bench now prints the loop's level error at the end of its loop phase, and row
-handover_levelled holds it within 1 dB. It misses at slow_cold and is listed as pending. The fix
-is a larger output source with the NMOS gain device and the floor clamp scaled to match.
+handover_levelled holds it within 1 dB.
+
+The output source is now eight MP units (80 uA PTAT, about 56 uA at -40 C), and the gain device
+MN has eight units to match, so MN runs at the same current density and x at the same VGS. The
+floor clamp's replica MNT stays one MN unit against three MP units, so its threshold scales with
+MN to 240 uA, and the park replica still sets x where MN carries what MP sources. The loop phase
+now ends 0.26 dB below the setpoint at slow_cold, 0.12 dB at tt and 0.05 dB at fast_hot, and the
+excursion over both hand-overs is 0.49, 0.016 and 0.044 dB (handover bench, schematic, nominal).
