@@ -14,3 +14,14 @@ and 1.98 us in slow mode, and ratios of 8.89, 8.88 and 8.45 at tt, slow_cold and
 fast-mode overshoot of 0.08, 0.02 and 0.84 dB (schematic, nominal). The ratio sits below ten
 because the fast loop's fixed delays do not scale with the tail, so a tail ratio of about 11:1
 would centre it.
+
+Doubling the output source and MN to 80 uA, so that the loop can outpull a driver left on vctrl,
+raised MN's gm and moved the zero down to about 2.8 MHz with the same resistor. Fast mode became
+better damped and slower at tt: 0.366 us with 0.01 dB of overshoot, 2.89 us in slow mode, and a
+ratio of 7.90 against at least 8. At slow_cold the ratio is 8.66 (0.574 and 4.97 us) and at
+fast_hot 8.25 (0.239 and 1.97 us, with 0.17 dB of fast-mode overshoot against 0.84 dB before)
+(settle bench, schematic, nominal). A fast tail of 22 uA (ratio 11:1), with the top clamp's
+mirror raised to x13 so that it still beats the tail, kept the integrator bench's margin at 136
+deg at all three corners, but its settle run has not been finished, so the change is not in the
+schematic. A shorter zero resistor (about 22 um) that puts the zero back near 3.5 MHz is the
+other candidate.
