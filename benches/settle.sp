@@ -40,15 +40,12 @@ vcarrier carrier 0 dc {f0}
 .save v(outp) v(outn) v(mark) v(fall) v(switch) v(slow) v(hold) v(celsius) v(carrier) v(vctrl) v(vdd)
 .save v(xdut.xbuffer.fcol) v(xdut.vgap) v(xdut.vgan) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3) v(xdut.tail4) v(xdut.tail5)
 .control
-* slow settling at -40, 27 and 85 C, with margin for the final window
+* slow settling at -40 C and above, with a final microsecond for the fit of its final level
 op
 let celsius = v(celsius)
 let stop = 3.4u + 6u
 if celsius > 0
   let stop = 3.4u + 3.9u
-end
-if celsius > 50
-  let stop = 3.4u + 2.9u
 end
 tran 111p $&stop 0 111p
 let vout = v(outp) - v(outn)

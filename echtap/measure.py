@@ -51,10 +51,11 @@ def level_dbm(time, voltage, carrier_hz, points_per_period=32):
     return centres, dbm(np.sqrt(squares))
 
 
-def settling(time, level_db, t_step, tolerance_db=1.0, final_window=100e-9):
+def settling(time, level_db, t_step, tolerance_db=1.0, final_window=100e-9, final=None):
     """Settling time after t_step, overshoot past the final level, and the final level, in dB.
 
-    The final level is the mean over the last final_window. The settling time ends at the last
+    The final level is the mean over the last final_window, unless a final level is given (for
+    example a fitted one, for a level still closing in at the end). The settling time ends at the last
     sample outside the tolerance band. The level's largest excursion after the step sets the side
     it settles from, and the overshoot is how far it then swings past the final value on the
     other side.
@@ -65,7 +66,8 @@ def settling(time, level_db, t_step, tolerance_db=1.0, final_window=100e-9):
         raise MeasureError("step time outside the record, or no room for the final window")
     after = time >= t_step
     t, level = time[after], level_db[after]
-    final = float(np.mean(level[t >= t[-1] - final_window]))
+    if final is None:
+        final = float(np.mean(level[t >= t[-1] - final_window]))
     deviation = level - final
     outside = np.abs(deviation) > tolerance_db
     settle = float(t[np.nonzero(outside)[0][-1]] - t_step) if outside.any() else 0.0

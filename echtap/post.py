@@ -129,7 +129,10 @@ def settle(folder):
     release = time < switch - period
     release_s, _, released = measure.settling(time[release], level_db[release], fall)
     levelled(released)
-    slow_s, slow_overshoot, slow_final = measure.settling(time, level_db, slow)
+    # the slow loop is still closing in at the end of the run, so its final level is a fitted one
+    after_slow = time >= slow
+    slow_final = measure.fitted_level(time[after_slow], level_db[after_slow], 1e-6)
+    slow_s, slow_overshoot, _ = measure.settling(time, level_db, slow, final=slow_final)
     levelled(slow_final)
     return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final, "release_us": release_s * 1e6,
             "slow_time_us": slow_s * 1e6, "slow_overshoot_db": slow_overshoot, "speed_ratio": slow_s / settle_s,

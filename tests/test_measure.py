@@ -53,6 +53,15 @@ def test_settling_time_and_overshoot_of_a_falling_level():
     assert final == pytest.approx(-10.0, abs=0.01)
 
 
+def test_settling_against_a_given_final_level():
+    # still 0.29 dB out at the end: the given final gives tau * ln 16, the last mean a shorter time
+    time = np.linspace(0, 2.8e-6, 28001)
+    level = decaying(time, 0.8e-6, 6.0, -10.0, 0.5e-6)
+    settle, _, final = measure.settling(time, level, 0.8e-6, final=-10.0)
+    assert settle == pytest.approx(0.5e-6 * math.log(16.0), rel=0.01) and final == -10.0
+    assert measure.settling(time, level, 0.8e-6)[0] < 0.95 * settle
+
+
 def test_overshoot_is_measured_past_the_final_value_in_both_directions():
     time = np.linspace(0, 2e-6, 40001)
     for start, final in ((6.0, -10.0), (-26.0, -10.0)):

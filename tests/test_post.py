@@ -284,6 +284,16 @@ def test_settle_attack_release_and_slow_attack_of_a_known_record(tmp_path, monke
         assert printed["handover_db"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_settle_slow_attack_judged_against_its_fitted_final_level(tmp_path, monkeypatch, capsys):
+    # the slow level is still 0.29 dB out when the record ends, so a final taken as the last mean
+    # would read 1.26 us instead of tau * ln 16
+    settle_record(tmp_path, 0.1e-6, 0.05e-6, 0.5e-6)
+    code, printed = run_post(tmp_path, "settle", monkeypatch, capsys)
+    assert code == 0
+    assert printed["slow_time_us"] == pytest.approx(0.5 * math.log(16.0), abs=0.01)
+    assert printed["speed_ratio"] == pytest.approx(5.0, abs=0.1)
+
+
 def test_settle_handover_takes_a_dip_or_a_bump(tmp_path, monkeypatch, capsys):
     # the level leaves -10 dBm by 1.5 dB for 50 ns after the loop takes over at 20 ns, down or up
     for size in (-1.5, 1.5):

@@ -24,6 +24,8 @@ between 2.4 and 2.9 us). The speed ratio row therefore reads about 1.2 low at tt
 though both corners stay inside the row's limits, and a run shorter than now would read a still
 smaller ratio.
 
-The fix is to take the slow-mode final from such a fit, with each run long enough that the fit
-stands still, about 1 us longer at fast_hot than now. This raises the bench's CPU time, so it is
-not made together with the cuts of CI time.
+The slow-mode final level is now the exponential fitted over the run's last microsecond, and the
+fast_hot run is as long as the tt run (3.9 us after the slow step), so the fit stands still there
+too. With the 80 uA output stage the settle bench then gives slow settling times of 3.30 us at tt
+and 2.37 us at fast_hot, and speed ratios of 8.99 and 9.91 (schematic, nominal). Cutting those two
+records back to 3.6 us after the step moves the settling times by less than 1 %.

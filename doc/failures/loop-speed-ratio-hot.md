@@ -25,3 +25,8 @@ mirror raised to x13 so that it still beats the tail, kept the integrator bench'
 deg at all three corners, but its settle run has not been finished, so the change is not in the
 schematic. A shorter zero resistor (about 22 um) that puts the zero back near 3.5 MHz is the
 other candidate.
+
+Those slow-mode times were read against the mean of each run's last 100 ns, while the slow level
+was still closing in, so they came out short by an amount that followed the run's length. Against
+the fitted final level the same circuit gives 3.30 us in slow mode at tt and 2.37 us at fast_hot,
+ratios of 8.99 and 9.91, inside the row's 8 to 12, so neither candidate was needed.
