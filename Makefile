@@ -101,7 +101,7 @@ level-mismatch: netlist venv
 # block benches at the sign-off corners, and each block's shortest bench at the crossings of the
 # specification's ranges
 BLOCK_BENCHES := blk_signal blk_signal_noise signal_start blk_expgen blk_expgen_start blk_expgen_step \
-	blk_detector balance integrator
+	blk_detector balance integrator supply detector_supply
 CROSSING_BENCHES := blk_signal signal_start blk_expgen blk_expgen_start expgen_loop blk_detector integrator
 blocks crossings: netlist venv
 	signoff sim benches/blocks.toml $(if $(filter blocks,$@),$(BLOCK_BENCHES) --corner tt$(COMMA)slow_cold$(COMMA)fast_hot,$(CROSSING_BENCHES) \
