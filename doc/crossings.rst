@@ -64,10 +64,17 @@ The figures below are from that run, on the schematic.
      - -0.12
      - 0.01
    * - Integrator phase margin, deg (integrator)
-     - 76.4
-     - 61.9
-     - 78.3
-     - 59.0
+     - no operating point
+     - 135.2
+     - 137.7
+     - 135.9
 
-Nothing stopped working, so no case became a row. The ff_cold_low tap 5 gain (-10.04 dB)
+The integrator's row comes from a later run of its bench alone (``signoff sim benches/blocks.toml
+integrator`` at the four crossings, schematic), made after its output stage was doubled to 80 uA
+and its top clamp's tail was mirrored from the reference diode. At ss_hot that bench finds no
+operating point: gmin stepping, source stepping and the transient operating point all fail from
+its nodesets, which were taken at slow_cold before the change, while the same bench on the
+previous integrator gave 123.9 deg there. Whether the integrator itself or only the bench's start
+fails at ss_hot is not known yet, and the case is listed in ``signoff/pending``. Before that, no
+other case stopped working, so none became a row. The ff_cold_low tap 5 gain (-10.04 dB)
 lies between the sign-off corners' values and stays inside gain_min's limit.

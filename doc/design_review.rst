@@ -270,8 +270,11 @@ corner, because the corners pair cold with the low supply. Rows marked as ours a
        Vce 1.68 V at slow_cold (1.88 V at -40 C and 1.89 V), and the squaring cells 1.51 V
        (1.60 V). The Vce rows of the loop runs read only the gm pairs and followers, and the slow
        ramp ran on a block bench with behavioural tails.
-     - XQCB's collector sits on a PMOS diode. A 10 pF capacitor holds the detector's follower bias
-       low while vdd ramps, so the cell bases are up before the tails start. Every Vce figure is
+     - XQCB's collector sits on a PMOS diode, and the clamp's tail is an npn13G2 mirrored from
+       the reference diode and switched at its emitter, so it cannot pull the pair's emitters
+       down before the reference is up (before, the clamp reached 1.52 V at fast_hot and
+       1.89 V). A 10 pF capacitor holds the detector's follower bias low while vdd ramps, so the
+       cell bases are up before the tails start. Every Vce figure is
        the highest over every npn13G2 of the run's own netlist, from a save list that
        ``make netlist`` writes from the leaf netlists, and a record that lacks any device fails.
      - The locked vce row and ours, vce_power_up (100 pF, 0.1 us ramp) and vce_slow_ramp (1 nF,
@@ -296,10 +299,9 @@ corner, because the corners pair cold with the low supply. Rows marked as ours a
        between vctrl and a rail, and in manual mode the tail runs through a dummy pair so the
        mirror stays at its operating point.
      - Row handover_released (ours, ``settle`` bench start, vctrl let go at the agc_en edge),
-       beside handover_excursion with the 10 kohm driver. Open: with that driver on vctrl the
-       loop does not reach the setpoint within its phase at slow_cold, because the output source
-       is only a PTAT 40 uA, so row handover_levelled (ours) misses there and is listed in
-       ``signoff/pending``.
+       beside handover_excursion with the 10 kohm driver, and row handover_levelled (ours), the
+       loop's level at the end of its phase with that driver still on vctrl. The output source
+       is 80 uA PTAT, enough to pull vctrl away from the driver at -40 C.
    * - W4
      - integrator_stability was judged with an ideal PTAT bias and a 60 kohm load to an ideal
        0.6 V.
@@ -315,8 +317,11 @@ corner, because the corners pair cold with the low supply. Rows marked as ours a
        because the output device was a PMOS from vdd with its gate on the Miller node.
      - The gain device is an NMOS from vss with the Miller capacitor from vctrl to its gate,
        against a PMOS source biased from a diode to vdd. vctrl now moves by 15 to 20 mV.
-     - Row supply_step (ours, ``agc_slow`` bench, at most 0.5 dB). Open: the level still moves
-       by 0.89 to 1.29 dB, listed in ``signoff/pending``.
+     - Row supply_step (ours, ``agc_slow`` bench, at most 0.5 dB), and the block benches
+       ``supply`` and ``detector_supply``, which measure the signal path's and the detector's
+       own share. Open: the level still moves by about 0.9 to 1.3 dB, mostly from the expgen's
+       tails, which dip during the step, and from the detector's common-mode upset, listed in
+       ``signoff/pending``.
    * - W7
      - The slow-to-fast settling ratio on transistors was 10.1, 9.6 and 4.1 at tt, slow_cold and
        fast_hot, because fast mode rang at fast_hot.
@@ -324,7 +329,10 @@ corner, because the corners pair cold with the low supply. Rows marked as ours a
        zero sits near 3.5 MHz and fast mode no longer rings. The tail still switches 10:1, so
        slew and gm scale together.
      - Row speed_ratio_transistors (ours, ``settle`` bench, the same step repeated in slow mode
-       in the same run, 8 to 12 at every corner). The specification's speed_ratio waits for the
+       in the same run, 8 to 12 at every corner), with the slow level's final value taken from
+       an exponential fitted over the run's last microsecond, because the slow loop is still
+       closing in at the end of the run (8.99, 9.76 and 9.91 at tt, slow_cold and fast_hot,
+       schematic, nominal). The specification's speed_ratio waits for the
        model.
 
 Crossings

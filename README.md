@@ -74,7 +74,7 @@ Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of comm
 | expgen | iref mirrors, a delta-VBE PTAT core of 8 against 64 unit devices with start-up, a five-node rppd chain fed by equal PMOS sources and sunk at its ends through a linear split steered by vctrl, PTAT end currents from PMOS mirrors, a chain level loop, the emitter-coupled interpolator (four unit devices a tap) with collector cascodes, and 1:2 then 1:25 mirrors to the tails (2.5 mA PTAT in all), each mirror kept alive by about 14 nA PTAT while its tap is off; 150 uA constant for the followers |
 | buffer | npn13G2 emitter followers with 2.4 mA NMOS sinks, 16:1 from the constant reference |
 | detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) of 16 outer and 32 middle unit devices each, rsil loads whose temperature coefficient holds the gain per dB up at 85 C; 10 pF on the follower bias raises the cell bases before the tails start at power-up |
-| integrator | undegenerated npn13G2 pair, 24 units a side, tail 20 uA fast and 2 uA slow switched at the mirror gate; an NMOS gain device from vss against a 40 uA PMOS source, with the 10 pF Miller capacitor and its 27 um rppd zero resistor from vctrl to the NMOS gate, so vctrl is referred to the ground the expgen reads it against; windup clamps at the bottom and top of vctrl; agc_en low steers the output stage's drains off vctrl, moves the tail to a dummy pair and parks the gate on a replica, so the hand-over is bumpless |
+| integrator | undegenerated npn13G2 pair, 24 units a side, tail 20 uA fast and 2 uA slow switched at the mirror gate; an NMOS gain device from vss against an 80 uA PTAT PMOS source, strong enough to pull vctrl from a 10 kohm driver at -40 C, with the 10 pF Miller capacitor and its 27 um rppd zero resistor from vctrl to the NMOS gate, so vctrl is referred to the ground the expgen reads it against; windup clamps at the bottom and top of vctrl, the top clamp's tail mirrored from the reference diode so it starts only after its reference; agc_en low steers the output stage's drains off vctrl, moves the tail to a dummy pair and parks the gate on a replica, so the hand-over is bumpless |
 
 The *Design review* in doc/ lists the findings on the plan and the tests that cover them, and
 each design failure met on the way has a short note of its own under doc/.

@@ -25,3 +25,7 @@ factor would first have to converge at every point of the 93 runs, as 2 does.
 A nodeset file holds one set of values for the whole run, and ngspice has no command that changes
 nodesets without parsing the circuit again, which would also draw the mismatch samples afresh. The
 bench therefore keeps gmin stepping in factors of 2 from the junction start.
+
+An operating point by pseudo-transient (ngspice's `optran 1 0 0 50n 20u 0` ahead of the sweep,
+in a plain ngspice run of the bench's deck at tt) failed as well: the first point ended with
+"timestep too small" after about 35000 Newton iterations, against 359 by gmin stepping.
