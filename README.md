@@ -26,43 +26,48 @@ run`, and only `signoff run` decides what is signed off. Rows still open are lis
 reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of commit 8098a65, simulated from the schematic netlists.
+Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of 7ef8f6a, simulated from the schematic netlists.
 
 | row | limit | unit | typical | worst | where | runs | status |
 |---|---|---|---|---|---|---|---|
 | gain_max | at least 12 | dB | 14.9 | 14.2 | slow_cold | 3 | met |
 | gain_min | at most -8 | dB | -11 | -10.3 | fast_hot | 3 | met |
-| gain_law | at most 1.5 | dB | 0.634 | 0.818 | slow_cold sample 14 | 90 | met |
+| gain_law | at most 1.5 | dB | 0.544 | 0.637 | slow_cold sample 12 | 90 | met |
 | s11 | at most -10 | dB | -22.3 | -20.3 | fast_hot | 3 | met |
 | noise_figure | at most 10 | dB | 7.12 | 7.58 | fast_hot | 3 | met |
-| settle_time | at most 1 | us | 0.33 | 0.57 | slow_cold | 3 | met |
-| settle_overshoot | at most 2 | dB | 0.398 | 1.3 | fast_hot | 3 | met |
+| settle_time | at most 1 | us | 0.366 | 0.574 | slow_cold | 3 | met |
+| settle_overshoot | at most 2 | dB | 0.0135 | 0.174 | fast_hot | 3 | met |
 | speed_ratio | at least 8 and at most 12 |  |  |  |  | 0 | not measured |
-| power | at most 16 | mW | 14.5 | 14.5 | tt | 1 | met |
+| power | at most 16 | mW | 14.8 | 14.8 | tt | 1 | met |
 | iip3 | at least -5 | dBm | 13.2 | 12.4 | slow_cold | 3 | met (stretch) |
 | end_taps | at least 0 | mV | 185 | 152 | slow_cold temp=85 | 6 | met |
-| vce | at most 1.5 | V | 1.22 | 1.23 | fast_hot | 3 | met |
-| function_typical | at most 1 | dB | 0.138 | 0.138 | tt | 1 | met |
-| function | at most 1 | dB | 0.138 | 0.279 | slow_cold | 3 | met |
-| loop_stability | at most 20 | % | 4.31 | 15.7 | fast_hot | 3 | met |
-| integrator_stability | at least 45 | deg | 68.9 | 60.4 | fast_hot | 3 | met |
-| startup | at most 2 | us | 0.00994 | 0.197 | slow_cold | 3 | met |
+| vce | at most 1.5 | V | 1.44 | 1.44 | tt vdd=1.89 | 6 | met |
+| function_typical | at most 1 | dB | 0.139 | 0.139 | tt | 1 | met |
+| function | at most 1 | dB | 0.139 | 0.224 | slow_cold | 3 | met |
+| loop_stability | at most 20 | % | 0.0221 | 1.36 | fast_hot | 3 | met |
+| integrator_stability | at least 45 | deg | 137 | 136 | fast_hot | 3 | met |
+| startup | at most 2 | us | 0.00592 | 0.383 | slow_cold | 3 | met |
 | model_agreement | at most 0.5 | dB |  |  |  | 0 | not measured |
-| gain_max_mismatch | at least 12 | dB | 14.4 | 13.8 | slow_cold sample 9 | 90 | met |
-| gain_min_mismatch | at most -8 | dB | -10.5 | -9.79 | fast_hot sample 15 | 90 | met |
-| gain_max_margin | at least 13.5 | dB | 14.4 | 13.8 | slow_cold sample 9 | 90 | met (stretch) |
-| gain_min_margin | at most -9.5 | dB | -10.5 | -9.79 | fast_hot sample 15 | 90 | met (stretch) |
-| function_slow | at most 1 | dB | 0.0422 | 0.209 | slow_cold | 3 | met |
-| level_mismatch | at least -1 and at most 1 | dB | 0.954 | 1.29 | fast_hot sample 1 | 30 | missed |
-| vce_settle | at most 1.5 | V | 1.22 | 1.23 | fast_hot | 3 | met |
-| vce_power_up | at most 1.5 | V | 1.35 | 1.39 | fast_hot | 3 | met |
-| vce_slow_ramp | at most 1.5 | V | 1.22 | 1.32 | slow_cold | 3 | met |
-| output_compression | at least -8 | dBm | -8.16 | -9.57 | slow_cold | 3 | missed (stretch) |
+| gain_max_mismatch | at least 12 | dB | 14.4 | 13.6 | slow_cold sample 22 | 90 | met |
+| gain_min_mismatch | at most -8 | dB | -10.5 | -9.92 | fast_hot sample 9 | 90 | met |
+| gain_max_margin | at least 13.5 | dB | 14.4 | 13.6 | slow_cold sample 22 | 90 | met (stretch) |
+| gain_min_margin | at most -9.5 | dB | -10.5 | -9.92 | fast_hot sample 9 | 90 | met (stretch) |
+| function_slow | at most 1 | dB | 0.13 | 0.308 | slow_cold | 3 | met |
+| level_mismatch | at least -1 and at most 1 | dB | 1.4 | 1.8 | fast_hot sample 8 | 30 | missed |
+| vce_settle | at most 1.5 | V | 1.22 | 1.24 | fast_hot | 3 | met |
+| vce_power_up | at most 1.5 | V | 1.44 | 1.44 | tt vdd=1.89 | 6 | met |
+| vce_slow_ramp | at most 1.5 | V | 1.27 | 1.27 | fast_hot vdd=1.89 | 6 | met |
+| vce_acquisition | at most 1.5 | V | 1.44 | 1.44 | tt | 3 | met |
 | level_loop | at least 45 | deg | 83.9 | 70.8 | fast_hot | 3 | met |
-| handover_excursion | at most 1 | dB | 0.0225 | 0.874 | fast_hot | 3 | met |
-| windup_recovery | at most 1 | us | 0.811 | 0.822 | slow_cold | 3 | met |
-| release | at most 1 | us | 0.786 | 0.952 | slow_cold | 3 | met (stretch) |
+| handover_excursion | at most 1 | dB | 0.0163 | 0.487 | slow_cold | 3 | met |
+| windup_recovery | at most 1 | us | 0.878 | 0.889 | slow_cold | 3 | met |
+| release | at most 1 | us | 0.814 | 0.945 | slow_cold | 3 | met (stretch) |
 | vce_windup | at most 1.5 | V | 1.14 | 1.17 | fast_hot | 3 | met |
+| handover_levelled | at most 1 | dB | 0.118 | 0.265 | slow_cold | 3 | met |
+| handover_released | at most 1 | dB | 0.223 | 0.223 | tt | 3 | met |
+| speed_ratio_transistors | at least 8 and at most 12 |  | 8.99 | 8.99 | tt | 3 | met |
+| supply_step | at most 0.5 | dB | 1.07 | 1.27 | slow_cold | 3 | missed |
+| vcm_loop | at least 45 | deg | 71.3 | 71.3 | tt | 3 | met |
 <!-- results: end -->
 
 ## Blocks
@@ -117,9 +122,8 @@ simulates every bench at every corner and judges each row of the specification; 
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason.
 
-On 8 cores `make test` took 75 minutes and 285 CPU-minutes in the clean-clone CI run of 438aa5b,
-where the settle bench's runs at tt and slow_cold timed out. That is over the budget of about 150
-CPU-minutes, and is listed in `signoff/pending`.
+On 8 cores `make test` took 41 minutes and 284 CPU-minutes in the clean-clone CI run of 7ef8f6a.
+That is over the budget of about 150 CPU-minutes, and is listed in `signoff/pending`.
 
 Longer runs are make targets whose results are recorded in `doc/`:
 
