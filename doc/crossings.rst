@@ -64,17 +64,19 @@ The figures below are from that run, on the schematic.
      - -0.12
      - 0.01
    * - Integrator phase margin, deg (integrator)
-     - no operating point
+     - 139.7
      - 135.2
      - 137.7
      - 135.9
 
 The integrator's row comes from a later run of its bench alone (``signoff sim benches/blocks.toml
 integrator`` at the four crossings, schematic), made after its output stage was doubled to 80 uA
-and its top clamp's tail was mirrored from the reference diode. At ss_hot that bench finds no
-operating point: gmin stepping, source stepping and the transient operating point all fail from
-its nodesets, which were taken at slow_cold before the change, while the same bench on the
-previous integrator gave 123.9 deg there. Whether the integrator itself or only the bench's start
-fails at ss_hot is not known yet, and the case is listed in ``signoff/pending``. Before that, no
+and its top clamp's tail was mirrored from the reference diode. At ss_hot its operating point and
+loop gain converge (139.7 deg, read from the run's log), but the operating point of its first
+slewing transient does not: gmin stepping, source stepping and the transient operating point all
+fail from its nodesets, which were taken at slow_cold before the change, so the bench prints no
+slew, range or windup figures there. The same bench on the previous integrator ran whole at
+ss_hot (123.9 deg). Whether the integrator itself or only the bench's start fails in that
+transient is not known yet, and the case is listed in ``signoff/pending``. Before that, no
 other case stopped working, so none became a row. The ff_cold_low tap 5 gain (-10.04 dB)
 lies between the sign-off corners' values and stays inside gain_min's limit.
