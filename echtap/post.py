@@ -15,6 +15,8 @@ from .table import read_table
 GAIN_FREQUENCIES = (0.8e9, 1.9e9, 2.7e9)
 GAIN_STEP_V = 0.02
 SETPOINT_DBM = -10.0
+# the slow loop closes in with a time constant near a microsecond, so its final level is fitted over one
+SLOW_FIT_WINDOW_S = 1e-6
 
 
 def at_frequency(columns, frequency, *names):
@@ -131,7 +133,7 @@ def settle(folder):
     levelled(released)
     # the slow loop is still closing in at the end of the run, so its final level is a fitted one
     after_slow = time >= slow
-    slow_final = measure.fitted_level(time[after_slow], level_db[after_slow], 1e-6)
+    slow_final = measure.fitted_level(time[after_slow], level_db[after_slow], SLOW_FIT_WINDOW_S)
     slow_s, slow_overshoot, _ = measure.settling(time, level_db, slow, final=slow_final)
     levelled(slow_final)
     return {"time_us": settle_s * 1e6, "overshoot_db": overshoot, "final_dbm": final, "release_us": release_s * 1e6,
@@ -163,7 +165,7 @@ def agc_slow(folder):
         raise measure.MeasureError("the supply steps less than 1.9 us after fast goes low")
     period = 1 / float(columns["v(carrier)"][0])
     tracking = time < supply - period
-    final = measure.fitted_level(time[tracking], level_db[tracking], 1e-6)
+    final = measure.fitted_level(time[tracking], level_db[tracking], SLOW_FIT_WINDOW_S)
     figures = {"level_error_db": abs(final - SETPOINT_DBM), "error_db": final - SETPOINT_DBM, "level_dbm": final}
     figures["level_mean_dbm"], figures["drift_db"] = measure.settled_level(time[tracking], level_db[tracking], 200e-9)
     # the last window that closes before the switch, since each window spans one carrier period
