@@ -1,8 +1,15 @@
 Integrator: loop gain in unity feedback with vctrl's load, fast mode; gm, slew currents and output range
 
-* supply and mode pins
+* One transient runs the slewing steps from ta and the range and windup steps from tb, after a
+* step of vctrl to 0.5 V at 0.1 us. Its operating point is then the op analysis's own, with the
+* loop balanced at 0.7 V. At ss_hot Newton found no operating point for a transient that began at
+* 0.5 V, nor for one that began at 0.7 V after an alter of vfast.
+.param ta = 1u tb = 7u
+
+* supply and mode pins; fast mode returns 1 us before tb
 vdd vdd 0 {vdd}
-vfast fastsrc 0 pwl(0 {vdd} 0.7u {vdd} 0.702u 0)
+vfast fastsrc 0 pwl(0 {vdd} {ta + 0.7u} {vdd} {ta + 0.702u} 0 {tb - 1u} 0 {tb - 0.998u} {vdd}
++ {tb + 4.5u} {vdd} {tb + 4.502u} 0 {tb + 8u} 0 {tb + 8.002u} {vdd})
 rfast fastsrc fast 1k
 ven ensrc 0 {vdd}
 ren ensrc agc_en 1k
@@ -26,7 +33,12 @@ xvcmdiode ib_vcm ib_vcm 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1 as=4.8p ad=4.8p ps=
 .param vin = 1.19
 vinp detp 0 {vin}
 vinj fb vctrl dc 0 ac 1
-vsh detn mid pwl(0 {vin - 0.7})
+vsh detn mid pwl(0 {vin - 0.7} 0.1u {vin - 0.7} 0.101u 0.69
++ {ta + 0.1u} 0.69 {ta + 0.101u} 0.49 {ta + 0.4u} 0.49 {ta + 0.401u} 0.69 {ta + 0.8u} 0.69 {ta + 0.801u} 0.49
++ {ta + 2.6u} 0.49 {ta + 2.601u} 0.69
++ {tb + 0.1u} 0.69 {tb + 0.101u} 1.04 {tb + 1u} 1.04 {tb + 1.001u} 1.19 {tb + 3u} 1.19 {tb + 3.001u} 0.94
++ {tb + 4u} 0.94 {tb + 4.001u} 1.19 {tb + 6u} 1.19 {tb + 6.001u} 0.94 {tb + 8u} 0.94 {tb + 8.001u} -0.11
++ {tb + 9u} -0.11 {tb + 9.001u} -0.6 {tb + 11u} -0.6 {tb + 11.001u} 0.09)
 vrange mid fb dc 0
 
 xint detp detn vctrl fast agc_en ib_int vdd 0 integrator
@@ -38,14 +50,12 @@ vcref cref 0 dc 0 ac 1
 xcref cref 0 cap_cmim w=81.6u l=81.6u
 
 .control
-save v(vctrl) v(fb) i(vcref) v(vdd) @n.xint.xmc.nsg13_hv_nmos[ids]
+save v(vctrl) v(fb) i(vcref) @n.xint.xmc.nsg13_hv_nmos[ids]
 
 * clamp current out of x at the operating point
 op
 let leak = 1e9 * @n.xint.xmc.nsg13_hv_nmos[ids]
 echo "clamp_leak_na = $&leak"
-let vsupply = v(vdd)
-set vsupply = "$&vsupply"
 
 * loop gain, broken at vctrl
 ac dec 40 1k 1g
@@ -67,18 +77,18 @@ echo "gm_us = $&gm_us"
 echo "miller_pf = $&cm_pf"
 set cref = "$&cref"
 
-* slewing: 0.2 V steps in unity feedback, fast up and down, then slow up and down
-alter vsh pwl = [ 0 0.69 0.1u 0.69 0.101u 0.49 0.4u 0.49 0.401u 0.69 0.8u 0.69 0.801u 0.49 2.6u 0.49 2.601u 0.69 ]
-tran 1n 4.4u 0 2n
+tran 1n 19u 0 2n
+
+* slewing from ta = 1 us: 0.2 V steps in unity feedback, fast up and down, then slow up and down
 * slopes between 0.55 and 0.65 V, clear of the kick that the input step couples into vctrl
-meas tran tfu1 when v(vctrl)=0.55 rise=1 from=0.1u
-meas tran tfu2 when v(vctrl)=0.65 rise=1 from=0.1u
-meas tran tfd1 when v(vctrl)=0.65 fall=1 from=0.4u
-meas tran tfd2 when v(vctrl)=0.55 fall=1 from=0.4u
-meas tran tsu1 when v(vctrl)=0.55 rise=1 from=0.8u
-meas tran tsu2 when v(vctrl)=0.65 rise=1 from=0.8u
-meas tran tsd1 when v(vctrl)=0.65 fall=1 from=2.6u
-meas tran tsd2 when v(vctrl)=0.55 fall=1 from=2.6u
+meas tran tfu1 when v(vctrl)=0.55 rise=1 from=1.1u
+meas tran tfu2 when v(vctrl)=0.65 rise=1 from=1.1u
+meas tran tfd1 when v(vctrl)=0.65 fall=1 from=1.4u
+meas tran tfd2 when v(vctrl)=0.55 fall=1 from=1.4u
+meas tran tsu1 when v(vctrl)=0.55 rise=1 from=1.8u
+meas tran tsu2 when v(vctrl)=0.65 rise=1 from=1.8u
+meas tran tsd1 when v(vctrl)=0.65 fall=1 from=3.6u
+meas tran tsd2 when v(vctrl)=0.55 fall=1 from=3.6u
 let fast_up = 1e6 * $cref * 0.1 / (tfu2 - tfu1)
 let fast_down = 1e6 * $cref * 0.1 / (tfd2 - tfd1)
 let slow_up = 1e6 * $cref * 0.1 / (tsu2 - tsu1)
@@ -88,30 +98,27 @@ echo "slew_fast_down_ua = $&fast_down"
 echo "slew_slow_up_ua = $&slow_up"
 echo "slew_slow_down_ua = $&slow_down"
 
-* windup at the floor, fast then slow, output range, then windup at the top
+* from tb = 7 us: windup at the floor, fast then slow, output range, then windup at the top
 * Windup holds detn about 50 mV from detp with vctrl at the floor or the top clamp, and the release sets a target inside the
 * range, 0.25 V after the floor, which sits up to 0.11 V at fast_hot.
 * The level shift lifts detn with vctrl, so the floor cases come before the top ones to keep the pair out of saturation.
-alter vfast pwl = [ 0 $vsupply 4.5u $vsupply 4.502u 0 8u 0 8.002u $vsupply 20u $vsupply ]
-alter vsh pwl = [ 0 0.69 0.1u 0.69 0.101u 1.04 1u 1.04 1.001u 1.19 3u 1.19 3.001u 0.94 4u 0.94 4.001u 1.19 6u 1.19 6.001u 0.94 8u 0.94 8.001u -0.11 9u -0.11 9.001u -0.6 11u -0.6 11.001u 0.09 20u 0.09 ]
-tran 1n 12u 0 2n
-meas tran vlow find v(vctrl) at=0.99u
-meas tran vhigh find v(vctrl) at=8.99u
+meas tran vlow find v(vctrl) at=7.99u
+meas tran vhigh find v(vctrl) at=15.99u
 echo "vctrl_low_v = $&vlow"
 echo "vctrl_high_v = $&vhigh"
 
-meas tran vfloor find v(vctrl) at=2.999u
-meas tran vfloor_slow find v(vctrl) at=5.999u
-meas tran vceiling find v(vctrl) at=10.999u
+meas tran vfloor find v(vctrl) at=9.999u
+meas tran vfloor_slow find v(vctrl) at=12.999u
+meas tran vceiling find v(vctrl) at=17.999u
 let vrise = vfloor + 0.05
 let vrise_slow = vfloor_slow + 0.05
 let vfall = vceiling - 0.05
-meas tran trise when v(vctrl)=vrise rise=1 from=3u
-meas tran trise_slow when v(vctrl)=vrise_slow rise=1 from=6u
-meas tran tfall when v(vctrl)=vfall fall=1 from=11u
-let recovery = 1e9 * (trise - 3.001u)
-let recovery_slow = 1e9 * (trise_slow - 6.001u)
-let recovery_top = 1e9 * (tfall - 11u)
+meas tran trise when v(vctrl)=vrise rise=1 from=10u
+meas tran trise_slow when v(vctrl)=vrise_slow rise=1 from=13u
+meas tran tfall when v(vctrl)=vfall fall=1 from=18u
+let recovery = 1e9 * (trise - 10.001u)
+let recovery_slow = 1e9 * (trise_slow - 13.001u)
+let recovery_top = 1e9 * (tfall - 18u)
 echo "windup_recovery_ns = $&recovery"
 echo "windup_recovery_slow_ns = $&recovery_slow"
 echo "windup_recovery_top_ns = $&recovery_top"

@@ -2,6 +2,9 @@
 * and source stepping all run the npn13G2 self-heating nodes to NaN, so the operating point
 * starts here at every corner. The expgen's nodes come from its operating point with vctrl held
 * at 0.7 V, and the integrator's from its loop balanced on an ideal bias of the same current.
+* The integrator's values predate its 80 uA output stage. Sets taken again on the present
+* integrator converged no better: from tt or ss_hot values the operating point failed at other
+* corners, and from slow_cold values ss_hot needed source stepping where these need gmin stepping.
 .nodeset v(xexpgen.c1)=0.9958 v(xexpgen.c2)=0.8488 v(xexpgen.c3)=0.7967 v(xexpgen.c4)=0.8706 v(xexpgen.c5)=1.0358 v(xexpgen.cm)=0.7906
 .nodeset v(xexpgen.d1)=1.2099 v(xexpgen.d2)=1.0363 v(xexpgen.d3)=0.9645 v(xexpgen.d4)=1.0662 v(xexpgen.d5)=1.2209 v(xexpgen.e2)=0.0422
 .nodeset v(xexpgen.ga)=0.4341 v(xexpgen.gb)=0.4420 v(xexpgen.m1)=0.5631 v(xexpgen.m2)=0.7357 v(xexpgen.m3)=0.8563 v(xexpgen.m4)=0.6980
