@@ -7,7 +7,8 @@ bench once where the specification's ranges cross: ss at 85 C and 1.71 V (``ss_h
 and at bcs (``passives_wcs``, ``passives_bcs``). The run is ``make crossings``, which runs
 ``signoff sim benches/blocks.toml`` on the schematic netlists and leaves its log in
 ``build/crossings.log``. Every bench converged and printed its figures at every crossing.
-The figures below are from that run, on the schematic.
+The figures below are from that command, run with ``-j 2`` on the schematic after the integrator
+bench moved to a single transient.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +30,10 @@ The figures below are from that run, on the schematic.
      - -11.17
      - -11.55
    * - Highest Vce from a supply ramp, V (signal_start)
-     - 1.21
-     - 1.21
-     - 1.22
-     - 1.22
+     - 1.51
+     - 1.33
+     - 1.32
+     - 1.41
    * - Tail sum, mA (blk_expgen)
      - 2.71
      - 2.09
@@ -44,18 +45,18 @@ The figures below are from that run, on the schematic.
      - 159
      - 160
    * - Start-up of the tail sum, us (blk_expgen_start)
-     - 0.09
+     - 0.10
      - 0.07
      - 0.09
      - 0.03
    * - Chain level loop phase margin, deg (expgen_loop)
      - 86.6
-     - 78.3
-     - 86.2
+     - 78.4
+     - 86.1
      - 79.8
    * - Detector gain, mV/dB (blk_detector)
      - 5.89
-     - 5.33
+     - 5.32
      - 6.52
      - 4.69
    * - Detector balance against the setpoint, dB (blk_detector)
@@ -68,15 +69,32 @@ The figures below are from that run, on the schematic.
      - 135.2
      - 137.7
      - 135.9
+   * - Integrator fast slew current, smaller of up and down, uA (integrator)
+     - 14.5
+     - 15.2
+     - 18.2
+     - 20.3
+   * - Integrator top of the output range, V (integrator)
+     - 1.28
+     - 1.24
+     - 1.27
+     - 1.27
+   * - Integrator windup recovery at the floor, fast mode, ns (integrator)
+     - 95.8
+     - 89.6
+     - 84.1
+     - 72.8
 
-The integrator's row comes from a later run of its bench alone (``signoff sim benches/blocks.toml
-integrator`` at the four crossings, schematic), made after its output stage was doubled to 80 uA
-and its top clamp's tail was mirrored from the reference diode. At ss_hot its operating point and
-loop gain converge (139.7 deg, read from the run's log), but the operating point of its first
-slewing transient does not: gmin stepping, source stepping and the transient operating point all
-fail from its nodesets, which were taken at slow_cold before the change, so the bench prints no
-slew, range or windup figures there. The same bench on the previous integrator ran whole at
-ss_hot (123.9 deg). Whether the integrator itself or only the bench's start fails in that
-transient is not known yet, and the case is listed in ``signoff/pending``. Before that, no
-other case stopped working, so none became a row. The ff_cold_low tap 5 gain (-10.04 dB)
-lies between the sign-off corners' values and stays inside gain_min's limit.
+The integrator bench used to begin its transients at 0.5 V from nodesets that describe the loop
+balanced at 0.7 V, and at ss_hot Newton found no operating point there (see the failure note
+"Integrator bench without a transient operating point at ss_hot"). It now runs one transient
+from the op analysis's own operating point, and at the sign-off corners its figures agree with
+the earlier bench's to within the time step's resolution.
+
+The start-up Vce read 1.21 to 1.22 V in the first record of these crossings, made before vcm came
+from the replica-biased follower. Every figure in that row now comes from the bench's 1 nF, 1 us
+ramp. At ss_hot it reads 1.51 V, 10 mV above the 1.5 V that vce_slow_ramp allows on the whole
+chain at the sign-off corners, where this bench reads 1.34 to 1.36 V (``signoff sim
+benches/blocks.toml signal_start`` at tt, slow_cold and fast_hot). At ss_hot vcm also settles
+lower than at the other crossings (1.16 V against 1.33 to 1.34 V). The ff_cold_low tap 5 gain
+(-10.04 dB) lies between the sign-off corners' values and stays inside gain_min's limit.
