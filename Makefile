@@ -102,7 +102,8 @@ level-mismatch: netlist venv
 # specification's ranges
 BLOCK_BENCHES := blk_signal blk_signal_noise signal_start blk_expgen blk_expgen_start blk_expgen_step \
 	blk_detector balance integrator supply detector_supply
-CROSSING_BENCHES := blk_signal signal_start blk_expgen blk_expgen_start expgen_loop blk_detector integrator
+CROSSING_BENCHES := blk_signal signal_start blk_expgen blk_expgen_start expgen_loop blk_detector integrator \
+	chain_vce
 blocks crossings: netlist venv
 	signoff sim benches/blocks.toml $(if $(filter blocks,$@),$(BLOCK_BENCHES) --corner tt$(COMMA)slow_cold$(COMMA)fast_hot,$(CROSSING_BENCHES) \
 		--corner ss_hot$(COMMA)ff_cold_low$(COMMA)passives_wcs$(COMMA)passives_bcs) --out build/$@ > build/$@.log 2>&1; \

@@ -8,7 +8,8 @@ and at bcs (``passives_wcs``, ``passives_bcs``). The run is ``make crossings``, 
 ``signoff sim benches/blocks.toml`` on the schematic netlists and leaves its log in
 ``build/crossings.log``. Every bench converged and printed its figures at every crossing.
 The figures below are from that command, run with ``-j 2`` on the schematic after the integrator
-bench moved to a single transient.
+bench moved to a single transient; the whole chain's rows (``chain_vce``) were run with the same
+command afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +35,16 @@ bench moved to a single transient.
      - 1.33
      - 1.32
      - 1.41
+   * - Whole chain, highest Vce of every npn13G2, 100 pF and 0.1 us ramp, V (chain_vce)
+     - 1.30
+     - 1.37
+     - 1.43
+     - 1.38
+   * - Whole chain, highest Vce of every npn13G2, 1 nF and 1 us ramp, V (chain_vce)
+     - 1.19
+     - 1.17
+     - 1.15
+     - 1.25
    * - Tail sum, mA (blk_expgen)
      - 2.71
      - 2.09
@@ -96,5 +107,9 @@ from the replica-biased follower. Every figure in that row now comes from the be
 ramp. At ss_hot it reads 1.51 V, 10 mV above the 1.5 V that vce_slow_ramp allows on the whole
 chain at the sign-off corners, where this bench reads 1.34 to 1.36 V (``signoff sim
 benches/blocks.toml signal_start`` at tt, slow_cold and fast_hot). At ss_hot vcm also settles
-lower than at the other crossings (1.16 V against 1.33 to 1.34 V). The ff_cold_low tap 5 gain
+lower than at the other crossings (1.16 V against 1.33 to 1.34 V). The block bench's tails are
+behavioural and carry their full current as soon as the supply rises, while in the chain they
+start with the expgen. The whole chain's vce bench (``chain_vce``, the sign-off's ``vce`` deck)
+reads 1.19 V on the same 1 nF, 1 us ramp at ss_hot and 1.30 V on the 100 pF, 0.1 us one, so the
+row holds at this crossing. The ff_cold_low tap 5 gain
 (-10.04 dB) lies between the sign-off corners' values and stays inside gain_min's limit.
