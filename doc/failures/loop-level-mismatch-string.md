@@ -33,11 +33,22 @@ and the 0.6 pF neutralizing capacitor. A supply step moves that common mode by 1
 high-impedance tap made the detector's supply error worse than with the followers (5.5 dB against
 4.3 dB at tt). The string was therefore not carried to the level bench.
 
-What we kept from this work is the detector's supply fix described in Detector reading through a
-supply step, which leaves the setpoint followers as they were. The level bench on that design
-(schematic, 10 samples a corner, run detector-level10 below) gives the figures of this attempt:
+What we kept from this work is the detector's supply fix described in the failure note Detector
+reading through a supply step, which leaves the setpoint followers as they were. The level
+bench on that design (schematic, 10 samples a corner, signoff sim run sim_level10) gives the figures of this attempt:
 
-LEVEL_TABLE
+| corner | mean | sigma | lowest | highest | outside 1 dB |
+|---|---|---|---|---|---|
+| tt | 0.11 dB | 0.56 dB | -0.71 dB | 1.14 dB | sample 8 |
+| slow_cold | -0.13 dB | 0.44 dB | -0.78 dB | 0.78 dB | none |
+| fast_hot | 0.23 dB | 0.69 dB | -0.77 dB | 1.47 dB | samples 8 (1.47 dB) and 3 (1.04 dB) |
+
+The row's figure over the 30 runs is 1.47 dB at fast_hot sample 8, against 1.80 dB in the
+clean-clone CI run of 7ef8f6a, where four samples missed. The new devices take their own
+mismatch draws, which may shift those of the devices after them, so the samples need not be the
+same as before and only the spread compares fairly. Over the same ten seeds, the unchanged design
+gave a mean of 0.20 dB and a sigma of 0.54 dB at tt (level bench, schematic), so the supply fix
+leaves the spread as it was.
 
 A string that does not load its followers needs its current supplied from elsewhere, for example
 a third matched source that feeds the top of the string with the nominal string current, and a
