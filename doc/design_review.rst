@@ -146,10 +146,11 @@ others are the specification's. A finding whose cover still misses stands in ``s
        loads that hold the detector gain up at 85 C.
      - Row level_mismatch on the whole transistor chain (``level`` bench, 10 samples a corner in
        CI, 30 a corner as ``make level-mismatch``). The balance bench stays as a block bench.
-       Open: sample 1 levels 1.29 dB high at fast_hot, and over 30 samples a corner sample 19
-       misses too (1.22 dB), as recorded in *Level over mismatch, 30 samples a corner*. The row
-       is listed in ``signoff/pending``. Three attempts and the split of the spread by device
-       group are in the design failure notes.
+       Met over the ten samples a corner of CI (-0.59 to +0.53 dB, sigma 0.23 to 0.35 dB, in
+       the clean-clone CI run of 9dc837e). The record of 30 samples a corner in *Level over
+       mismatch, 30 samples a corner* predates the present detector, expgen and integrator
+       output stage and is listed in ``signoff/pending`` until it is made again. Four attempts
+       and the split of the spread by device group are in the design failure notes.
    * - V2
      - gain_law ran its samples at tt only, and each interpolator tap was one device, so mismatch
        doubled the law error.
@@ -273,8 +274,9 @@ corner, because the corners pair cold with the low supply. Rows marked as ours a
      - XQCB's collector sits on a PMOS diode, and the clamp's tail is an npn13G2 mirrored from
        the reference diode and switched at its emitter, so it cannot pull the pair's emitters
        down before the reference is up (before, the clamp reached 1.52 V at fast_hot and
-       1.89 V). A 10 pF capacitor holds the detector's follower bias low while vdd ramps, so the
-       cell bases are up before the tails start. Every Vce figure is
+       1.89 V). Pull-ups of 2 Mohm on the detector's follower sources lift the cell bases with vdd,
+       so they are up before the tails start (a 10 pF capacitor on the follower bias did this
+       first, but it also held the bias through a supply step). Every Vce figure is
        the highest over every npn13G2 of the run's own netlist, from a save list that
        ``make netlist`` writes from the leaf netlists, and a record that lacks any device fails.
      - The locked vce row and ours, vce_power_up (100 pF, 0.1 us ramp) and vce_slow_ramp (1 nF,
@@ -291,7 +293,11 @@ corner, because the corners pair cold with the low supply. Rows marked as ours a
        (a dozen nodes on MOS junctions must be held before it converges), so the gain bench
        keeps gmin stepping and prints its iteration count after each operating point.
      - Row vcm_loop (ours, ``vcm_loop`` bench, at least 45 deg with 100 pF and 1 nF). Open: the
-       CPU time of a whole CI run, listed in ``signoff/pending`` as ci-cpu.
+       CPU time of a whole CI run, listed in ``signoff/pending`` as ci-cpu. Chaining each
+       operating point from the one before, device bypass and fixed gmin stepping did not help
+       (failure note "Gain operating points chained from the one before"): every analysis sets
+       each npn13G2 back to its junction start, and a whole-chain run spends 70 % of its time in
+       the device models, so the CI time follows the number of whole-chain runs.
    * - W3
      - When the vctrl driver let go as agc_en rose, vctrl jumped from 0.53 to 0.72 V within 8 ns
        and the level dipped 2 dB, because the output source turned on before its sink.
@@ -319,9 +325,12 @@ corner, because the corners pair cold with the low supply. Rows marked as ours a
        against a PMOS source biased from a diode to vdd. vctrl now moves by 15 to 20 mV.
      - Row supply_step (ours, ``agc_slow`` bench, at most 0.5 dB), and the block benches
        ``supply`` and ``detector_supply``, which measure the signal path's and the detector's
-       own share. Open: the level still moves by about 0.9 to 1.3 dB, mostly from the expgen's
-       tails, which dip during the step, and from the detector's common-mode upset, listed in
-       ``signoff/pending``.
+       own share. The tap mirrors' PMOS outputs are now cascoded, the reference line runs at
+       20 uA, and the detector's middle bases take the same common-mode step as its outer
+       bases. Open: the level still moves by 0.73 to 1.15 dB (clean-clone CI run of 9dc837e),
+       mostly because the PTAT line lags the supply for about 200 ns; a filter on it met the
+       step but upset the bias order at power-up. Three attempts are in the design failure
+       notes, and the row is listed in ``signoff/pending``.
    * - W7
      - The slow-to-fast settling ratio on transistors was 10.1, 9.6 and 4.1 at tt, slow_cold and
        fast_hot, because fast mode rang at fast_hot.

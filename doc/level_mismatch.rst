@@ -43,5 +43,12 @@ Two of the 90 samples miss the 1 dB limit, both at fast_hot, and both high at ev
 (sample 1 gives 0.95 dB at tt and 0.40 dB at slow_cold, sample 19 gives 0.74 and 0.15 dB). The
 spread is widest at 85 C, where the detector's gain per dB is lowest (4.4 mV/dB against 5.6 at
 tt and 7.1 at slow_cold, blk_detector), so the same offsets in the setpoint followers, the
-integrator pair and the squaring cells weigh most there. The row stays in
-``signoff/pending`` with its three recorded attempts.
+integrator pair and the squaring cells weigh most there.
+
+This record was made before the vcm loop, the 80 uA integrator output stage, the detector's
+supply fix and the expgen's cascoded tap mirrors, and has not been made again since. On the
+present design the row is met over the ten samples a corner that CI runs (clean-clone CI run of
+9dc837e, schematic): mean and sigma 0.00 and 0.29 dB at tt, -0.24 and 0.23 dB at slow_cold and
+0.12 and 0.35 dB at fast_hot, with the levels from -0.59 dB (slow_cold sample 3) to +0.53 dB
+(fast_hot sample 1). The new devices draw their own mismatch and move the draws of the devices
+after them in the netlist, so the samples are not the same dice as in the table above.

@@ -76,9 +76,9 @@ Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of 7ef8
 |---|---|
 | attenuator | rppd R-2R ladder per side, 50 ohm series and 100 ohm shunts to vcm, with a separate 100 ohm termination at tap 5, so every tap is 6.02 dB below the last |
 | gm_array | five npn13G2 pairs on one 256 ohm rppd load per side: Nx = 8 on taps 1 to 4, and Nx = 3 on tap 5, whose higher emitter resistance widens the last step; the tap 1 pair carries MIM caps that cancel the feed-through of its collector-base capacitance; vcm sits a PTAT drop of 0.46 V below vdd, held by a loop (a current-mirror OTA driving a 100:1 PMOS source against a replica-biased PMOS follower), with a pull-up that charges the driver's coupling capacitors only while the supply ramps or vcm lags |
-| expgen | iref mirrors, a delta-VBE PTAT core of 8 against 64 unit devices with start-up, a five-node rppd chain fed by equal PMOS sources and sunk at its ends through a linear split steered by vctrl, PTAT end currents from PMOS mirrors, a chain level loop, the emitter-coupled interpolator (four unit devices a tap) with collector cascodes, and 1:2 then 1:25 mirrors to the tails (2.5 mA PTAT in all), each mirror kept alive by about 14 nA PTAT while its tap is off; 150 uA constant for the followers |
+| expgen | iref mirrors, a delta-VBE PTAT core of 8 against 64 unit devices with start-up, a five-node rppd chain fed by equal PMOS sources and sunk at its ends through a linear split steered by vctrl, PTAT end currents from PMOS mirrors, a chain level loop, the emitter-coupled interpolator (four unit devices a tap) with collector cascodes, and 1:2 then 1:25 mirrors to the tails (2.5 mA PTAT in all), whose PMOS outputs are cascoded so a supply edge does not reach the NMOS mirror gates, each mirror kept alive by about 14 nA PTAT while its tap is off; a 20 uA constant reference line, and 150 uA constant for the followers |
 | buffer | npn13G2 emitter followers with 2.4 mA NMOS sinks, 16:1 from the constant reference |
-| detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) of 16 outer and 32 middle unit devices each, rsil loads whose temperature coefficient holds the gain per dB up at 85 C; 10 pF on the follower bias raises the cell bases before the tails start at power-up |
+| detector | two matched squaring cells (signal, coupled through MIM capacitors, and setpoint, from a divided vset) of 16 outer and 32 middle unit devices each, rsil loads whose temperature coefficient holds the gain per dB up at 85 C; 2 Mohm pull-ups on the follower sources raise the cell bases before the tails start at power-up, and each cell's middle base takes the same common-mode step as its outer bases, so a supply step hardly moves the reading |
 | integrator | undegenerated npn13G2 pair, 24 units a side, tail 20 uA fast and 2 uA slow switched at the mirror gate; an NMOS gain device from vss against an 80 uA PTAT PMOS source, strong enough to pull vctrl from a 10 kohm driver at -40 C, with the 10 pF Miller capacitor and its 27 um rppd zero resistor from vctrl to the NMOS gate, so vctrl is referred to the ground the expgen reads it against; windup clamps at the bottom and top of vctrl, the top clamp's tail mirrored from the reference diode so it starts only after its reference; agc_en low steers the output stage's drains off vctrl, moves the tail to a dummy pair and parks the gate on a replica, so the hand-over is bumpless |
 
 The *Design review* in doc/ lists the findings on the plan and the tests that cover them, and
