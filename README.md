@@ -26,47 +26,47 @@ run`, and only `signoff run` decides what is signed off. Rows still open are lis
 reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of 7ef8f6a, simulated from the schematic netlists.
+Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of adea3f9, simulated from the schematic netlists.
 
 | row | limit | unit | typical | worst | where | runs | status |
 |---|---|---|---|---|---|---|---|
 | gain_max | at least 12 | dB | 14.9 | 14.2 | slow_cold | 3 | met |
 | gain_min | at most -8 | dB | -11 | -10.3 | fast_hot | 3 | met |
-| gain_law | at most 1.5 | dB | 0.544 | 0.637 | slow_cold sample 12 | 90 | met |
+| gain_law | at most 1.5 | dB | 0.577 | 0.619 | slow_cold sample 12 | 90 | met |
 | s11 | at most -10 | dB | -22.3 | -20.3 | fast_hot | 3 | met |
-| noise_figure | at most 10 | dB | 7.12 | 7.58 | fast_hot | 3 | met |
-| settle_time | at most 1 | us | 0.366 | 0.574 | slow_cold | 3 | met |
-| settle_overshoot | at most 2 | dB | 0.0135 | 0.174 | fast_hot | 3 | met |
+| noise_figure | at most 10 | dB | 7.11 | 7.58 | fast_hot | 3 | met |
+| settle_time | at most 1 | us | 0.363 | 0.573 | slow_cold | 3 | met |
+| settle_overshoot | at most 2 | dB | 0.0332 | 0.317 | fast_hot | 3 | met |
 | speed_ratio | at least 8 and at most 12 |  |  |  |  | 0 | not measured |
 | power | at most 16 | mW | 14.8 | 14.8 | tt | 1 | met |
 | iip3 | at least -5 | dBm | 13.2 | 12.4 | slow_cold | 3 | met (stretch) |
 | end_taps | at least 0 | mV | 185 | 152 | slow_cold temp=85 | 6 | met |
-| vce | at most 1.5 | V | 1.44 | 1.44 | tt vdd=1.89 | 6 | met |
-| function_typical | at most 1 | dB | 0.139 | 0.139 | tt | 1 | met |
-| function | at most 1 | dB | 0.139 | 0.224 | slow_cold | 3 | met |
-| loop_stability | at most 20 | % | 0.0221 | 1.36 | fast_hot | 3 | met |
+| vce | at most 1.5 | V | 1.38 | 1.41 | slow_cold vdd=1.89 | 6 | met |
+| function_typical | at most 1 | dB | 0.206 | 0.206 | tt | 1 | met |
+| function | at most 1 | dB | 0.206 | 0.216 | slow_cold | 3 | met |
+| loop_stability | at most 20 | % | 0.0291 | 1.5 | fast_hot | 3 | met |
 | integrator_stability | at least 45 | deg | 137 | 136 | fast_hot | 3 | met |
-| startup | at most 2 | us | 0.00592 | 0.383 | slow_cold | 3 | met |
+| startup | at most 2 | us | 0.096 | 0.379 | slow_cold | 3 | met |
 | model_agreement | at most 0.5 | dB |  |  |  | 0 | not measured |
-| gain_max_mismatch | at least 12 | dB | 14.4 | 13.6 | slow_cold sample 22 | 90 | met |
-| gain_min_mismatch | at most -8 | dB | -10.5 | -9.92 | fast_hot sample 9 | 90 | met |
-| gain_max_margin | at least 13.5 | dB | 14.4 | 13.6 | slow_cold sample 22 | 90 | met (stretch) |
-| gain_min_margin | at most -9.5 | dB | -10.5 | -9.92 | fast_hot sample 9 | 90 | met (stretch) |
-| function_slow | at most 1 | dB | 0.13 | 0.308 | slow_cold | 3 | met |
-| level_mismatch | at least -1 and at most 1 | dB | 1.4 | 1.8 | fast_hot sample 8 | 30 | missed |
+| gain_max_mismatch | at least 12 | dB | 14.4 | 13.7 | slow_cold sample 22 | 90 | met |
+| gain_min_mismatch | at most -8 | dB | -10.5 | -9.91 | fast_hot sample 9 | 90 | met |
+| gain_max_margin | at least 13.5 | dB | 14.4 | 13.7 | slow_cold sample 22 | 90 | met (stretch) |
+| gain_min_margin | at most -9.5 | dB | -10.5 | -9.91 | fast_hot sample 9 | 90 | met (stretch) |
+| function_slow | at most 1 | dB | 0.196 | 0.349 | slow_cold | 3 | met |
+| level_mismatch | at least -1 and at most 1 | dB | -0.424 | -0.585 | slow_cold sample 3 | 30 | met |
 | vce_settle | at most 1.5 | V | 1.22 | 1.24 | fast_hot | 3 | met |
-| vce_power_up | at most 1.5 | V | 1.44 | 1.44 | tt vdd=1.89 | 6 | met |
-| vce_slow_ramp | at most 1.5 | V | 1.27 | 1.27 | fast_hot vdd=1.89 | 6 | met |
-| vce_acquisition | at most 1.5 | V | 1.44 | 1.44 | tt | 3 | met |
-| level_loop | at least 45 | deg | 83.9 | 70.8 | fast_hot | 3 | met |
-| handover_excursion | at most 1 | dB | 0.0163 | 0.487 | slow_cold | 3 | met |
-| windup_recovery | at most 1 | us | 0.878 | 0.889 | slow_cold | 3 | met |
-| release | at most 1 | us | 0.814 | 0.945 | slow_cold | 3 | met (stretch) |
-| vce_windup | at most 1.5 | V | 1.14 | 1.17 | fast_hot | 3 | met |
-| handover_levelled | at most 1 | dB | 0.118 | 0.265 | slow_cold | 3 | met |
-| handover_released | at most 1 | dB | 0.223 | 0.223 | tt | 3 | met |
-| speed_ratio_transistors | at least 8 and at most 12 |  | 8.99 | 8.99 | tt | 3 | met |
-| supply_step | at most 0.5 | dB | 1.07 | 1.27 | slow_cold | 3 | missed |
+| vce_power_up | at most 1.5 | V | 1.38 | 1.41 | slow_cold vdd=1.89 | 6 | met |
+| vce_slow_ramp | at most 1.5 | V | 1.28 | 1.39 | slow_cold vdd=1.89 | 6 | met |
+| vce_acquisition | at most 1.5 | V | 1.39 | 1.42 | fast_hot | 3 | met |
+| level_loop | at least 45 | deg | 84.6 | 70.7 | fast_hot | 3 | met |
+| handover_excursion | at most 1 | dB | 0.0201 | 0.646 | slow_cold | 3 | met |
+| windup_recovery | at most 1 | us | 0.911 | 0.922 | slow_cold | 3 | met |
+| release | at most 1 | us | 0.828 | 0.954 | slow_cold | 3 | met (stretch) |
+| vce_windup | at most 1.5 | V | 1.15 | 1.17 | fast_hot | 3 | met |
+| handover_levelled | at most 1 | dB | 0.187 | 0.314 | slow_cold | 3 | met |
+| handover_released | at most 1 | dB | 0.179 | 0.179 | tt | 3 | met |
+| speed_ratio_transistors | at least 8 and at most 12 |  | 9.08 | 9.08 | tt | 3 | met |
+| supply_step | at most 0.5 | dB | 0.933 | 1.15 | slow_cold | 3 | missed |
 | vcm_loop | at least 45 | deg | 71.3 | 71.3 | tt | 3 | met |
 <!-- results: end -->
 
@@ -122,7 +122,7 @@ simulates every bench at every corner and judges each row of the specification; 
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason.
 
-On 8 cores `make test` took 41 minutes and 284 CPU-minutes in the clean-clone CI run of 7ef8f6a.
+On 8 cores `make test` took 44 minutes and 308 CPU-minutes in the clean-clone CI run of adea3f9.
 That is over the budget of about 150 CPU-minutes, and is listed in `signoff/pending`.
 
 Longer runs are make targets whose results are recorded in `doc/`:

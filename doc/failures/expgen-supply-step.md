@@ -28,6 +28,8 @@ The edge dip has two causes, and the change kept below removes the first. The ta
 
 These come from `signoff sim` of the supply block bench and of agc_slow. The row still misses. The PTAT line's lag is now the largest part of what is left in the expgen.
 
+With the detector's supply fix as well, agc_slow gives 0.93 dB at tt, 1.15 dB at slow_cold and 0.73 dB at fast_hot in the clean-clone CI run of 9dc837e (schematic, nominal), so the row still misses.
+
 ## The tail sinks at l = 2 um, not kept
 
 The NMOS tail mirrors at l = 2 um and twice the width (diodes 80/2 um, sinks 2000/2 um) weaken both the pull of the tail voltage and the coupling of its edge. With them the supply bench read 0.89, 1.23 and 0.69 dB, the gain settled 0.25, 0.29 and 0.21 dB per 100 mV, and agc_slow read 0.78, 0.91 and 0.71 dB. The four times larger gate area slows the tails' response to vctrl, though: at tt the fast settling time rose from 0.366 to 0.408 us, the overshoot from 0.01 to 0.31 dB, and speed_ratio_transistors fell from 9.00 to 7.87, under its limit of 8 (settle bench, schematic, nominal). The sinks are back at 1000/1 um.
