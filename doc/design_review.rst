@@ -343,6 +343,11 @@ corner, because the corners pair cold with the low supply. Rows marked as ours a
        closing in at the end of the run (8.99, 9.76 and 9.91 at tt, slow_cold and fast_hot,
        schematic, nominal). The specification's speed_ratio waits for the
        model.
+   * - W8
+     - The documents did not say under which supply ramp and input coupling the Vce rows hold,
+       and a faster ramp takes the gm pairs above 1.5 V.
+     - The *Pins* table gives both as conditions of use.
+     - vce_power_up and vce_slow_ramp.
 
 Crossings
 ---------

@@ -70,6 +70,12 @@ Figures from `signoff run signoff/echtap.toml` in the clean-clone CI run of adea
 | vcm_loop | at least 45 | deg | 71.3 | 71.3 | tt | 3 | met |
 <!-- results: end -->
 
+The rows vce_power_up and vce_slow_ramp are met for the two power-ups that the vce bench runs,
+a supply ramped from 0 V in 0.1 us with 100 pF coupling capacitors and in 1 us with 1 nF, and
+these are the conditions given for vdd under *Pins*. A faster ramp takes the gm pairs' Vce above
+1.5 V while vcm charges the coupling capacitors. The charge grows with the capacitance and the
+pull-up's current does not, so larger capacitors need a slower ramp.
+
 ## Blocks
 
 | cell | what it does |
@@ -99,13 +105,13 @@ yet, so the whole chain still simulates both cells from their schematics. The no
 
 | pin | use |
 |---|---|
-| inp, inn | RF input, 100 ohm differential, AC-coupled by the driver |
+| inp, inn | RF input, 100 ohm differential, AC-coupled by the driver through up to 100 pF a side, or up to 1 nF with the slower supply ramp given for vdd |
 | outp, outn | RF output into 100 ohm differential with 0.5 pF per side |
 | iref | 20 uA reference current sunk by the IP |
 | vset | setpoint: the output rms differential voltage equals vset (100 mV gives -10 dBm) |
 | vctrl | gain control, 0.2 V for maximum and 1.2 V for minimum gain; driven by the loop when agc_en is high |
 | agc_en, fast | 1.8 V CMOS: loop closed or manual gain, fast or slow loop |
-| vdd, vss | 1.71 to 1.89 V supply and ground |
+| vdd, vss | 1.71 to 1.89 V supply and ground, with vdd ramped from 0 V in 0.1 us or slower for input coupling capacitors up to 100 pF, or in 1 us or slower for up to 1 nF |
 
 ## Running it
 
